@@ -1,0 +1,55 @@
+# tsuru-dendrite
+
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+export PDK_ROOT
+export TMPDIR ?= /tmp
+
+.PHONY: all tools rtl sim test tests signoff logic crossings clean
+
+all: tools rtl
+
+# Stop early on a missing tool or kit
+tools:
+	@for tool in ngspice iverilog vvp yosys tclsh signoff; do \
+	  command -v $$tool >/dev/null || { echo "error: $$tool is not on PATH"; exit 1; }; \
+	done
+	@test -d $(KIT)/libs.tech/ngspice/models || { echo "error: the IHP SG13G2 kit is missing under $(KIT)"; exit 1; }
+	@test -f $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib || { echo "error: sg13g2_stdcell Liberty is missing under $(KIT)"; exit 1; }
+	@echo "tools and kit found"
+
+rtl: build/rtl/spike_counter.vvp build/rtl/spike_counter.spice
+
+build/rtl/spike_counter.vvp: rtl/spike_counter.sv
+	@mkdir -p build/rtl
+	@echo "building the counter for d_cosim"
+	iverilog -g2012 -o $@ $<
+
+build/rtl/spike_counter.spice: rtl/spike_counter.sv rtl/synth.tcl
+	@mkdir -p build/rtl
+	@echo "synthesising the counter onto sg13g2_stdcell"
+	yosys -q -c rtl/synth.tcl > build/rtl/synth.log
+
+# Run the main job: the whole neuron at typical
+sim: all
+	signoff sim signoff/neuron.toml spikes --corner tt
+
+logic: rtl
+	sh tb/run.sh
+
+tests: all
+	tclsh tests/run.tcl
+
+# Run the known-answer tests, then sign-off on every configuration
+test: tests
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "pending rows (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep -v '^$$'
+
+clean:
+	rm -rf build

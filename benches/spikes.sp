@@ -1,0 +1,75 @@
+tsuru-dendrite spikes: code 0, 0.5 nA, weights 7, counter co-simulated
+.include cells/neuron.spice
+.include benches/bench_cells.spice
+.include benches/counter_cosim.spice
+
+.param t_window=1.5m t_close=2.0m t_shift=2.006m t_stop=2.03m
+
+* supplies, logic first
+vvddl vddl 0 pwl(0 0 10u {vddl})
+vvddn vddn 0 pwl(0 0 20u 0 30u {vdd})
+vrail_in rail_in 0 pwl(0 0 20u 0 30u {vdd})
+vrail_a rail_a 0 pwl(0 0 20u 0 30u {vdd})
+vrail_b rail_b 0 pwl(0 0 20u 0 30u {vdd})
+vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
+
+* input and reference
+xin in_src rail_in 0 input_source iin=0.5n
+vmeter_in in_src in 0
+xbias ibias vddn 0 bias_source
+
+* code lines through 1 kOhm, threshold 0, weights 7, normal mode
+vlow low_src 0 0
+vhigh high_src 0 pwl(0 0 10u 0 10.01u {vddl})
+rthr0 low_src thr0 1k
+rthr1 low_src thr1 1k
+rthr2 low_src thr2 1k
+rwa0 high_src wa0 1k
+rwa1 high_src wa1 1k
+rwa2 high_src wa2 1k
+rwb0 high_src wb0 1k
+rwb1 high_src wb1 1k
+rwb2 high_src wb2 1k
+rwc0 high_src wc0 1k
+rwc1 high_src wc1 1k
+rwc2 high_src wc2 1k
+rsel_a low_src sel_a 1k
+rsel_b low_src sel_b 1k
+rsel_c low_src sel_c 1k
+
+* test pins, tester disconnected
+ctest_i test_i 0 1p
+rtest_i test_i 0 10g
+ctest_o test_o 0 1p
+rtest_o test_o 0 10g
+
+xdut in ibias den_a den_b den_c test_i test_o spike_l thr0 thr1 thr2
++ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c vddn vddl 0 neuron
+
+* next-stage loads, dendrite A metered
+vmeter_a den_a mem_a 0
+xload_a mem_a next_a rail_a 0 next_stage
+xload_b den_b next_b rail_b 0 next_stage
+xload_c den_c next_c rail_c 0 next_stage
+
+* counter pins and bench clock through 1 kOhm with 10 ns edges
+cspike_l spike_l 0 5f
+vclk clk_src 0 pulse(0 {vddl} 50u 10n 10n 240n 500n)
+vrst rst_src 0 pwl(0 0 40u 0 40.01u {vddl})
+vwin win_src 0 pwl(0 0 {t_window} 0 {t_window+10n} {vddl} {t_close} {vddl} {t_close+10n} 0)
+vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl})
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rwin win_src win 1k
+rshift shift_src shift 1k
+xcount clk rst_n spike_l win shift sdo vddl 0 counter_cosim
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+tran 50n 2.03m
+wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+.endc
+.end

@@ -1,0 +1,27 @@
+# Energy a spike
+
+namespace eval spikes {}
+
+# Energy of whole periods from the supply current, split into static and dynamic parts
+proc spikes::energy {times supply edges volts} {
+    if {[llength $edges] < 3} {
+        error "fewer than two whole periods"
+    }
+    set periods [expr {[llength $edges] - 1}]
+    set period [expr {([lindex $edges end] - [lindex $edges 0]) / $periods}]
+    set charge [measure::integral $times $supply [lindex $edges 0] [lindex $edges end]]
+    set energy [expr {$volts * $charge / $periods}]
+
+    # Take the static current from the last fifth of each period, an upper bound
+    set quiet {}
+    foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
+        lappend quiet [measure::mean $times $supply [expr {$stop - 0.2 * ($stop - $start)}] $stop]
+    }
+    set static [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
+    set static_energy [expr {$volts * $static * $period}]
+    return [dict create \
+        energy_fj [expr {$energy * 1e15}] \
+        static_pa [expr {$static * 1e12}] \
+        energy_static_fj [expr {$static_energy * 1e15}] \
+        energy_dynamic_fj [expr {($energy - $static_energy) * 1e15}]]
+}

@@ -1,0 +1,70 @@
+# Spikes bench figures
+
+source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] counter_read.tcl]
+source [file join [file dirname [info script]] spikes.tcl]
+
+measure::run {
+    set table [measure::read_table [file join $env(SIGNOFF_DIR) spikes.data]]
+    set time [measure::column $table time]
+    set vddn [lindex [measure::column $table v(vddn)] end]
+    set vddl [lindex [measure::column $table v(vddl)] end]
+
+    # Find the counting window on the counter's win pin
+    set win [measure::column $table v(win)]
+    set open [lindex [measure::crossings $time $win [expr {$vddl / 2}] 1] 0]
+    set close [lindex [measure::crossings $time $win [expr {$vddl / 2}] -1] 0]
+    if {$open eq {} || $close eq {}} {
+        error "the counting window has no edges"
+    }
+
+    # Count spikes at the axon's VDDN output
+    set spike [measure::column $table v(xdut.spike)]
+    set rises [measure::crossings $time $spike [expr {$vddn / 2}] 1]
+    set falls [measure::crossings $time $spike [expr {$vddn / 2}] -1]
+    set counted [measure::between $rises $open $close]
+    set spikes [llength $counted]
+    measure::figure spikes $spikes
+    measure::figure rate_khz [expr {$spikes / ($close - $open) / 1e3}]
+
+    # Read the counter's result from its shifted-out bits
+    set count [counter::read_count $time [measure::column $table v(clk)] \
+        [measure::column $table v(shift)] [measure::column $table v(sdo)] $vddl]
+    measure::figure count $count
+    measure::figure count_error [expr {abs($count - $spikes)}]
+
+    # Measure the mean input current
+    set input [lmap value [measure::column $table i(vmeter_in)] {expr {-$value}}]
+    measure::figure iin_na [expr {[measure::mean $time $input $open $close] * 1e9}]
+
+    if {$spikes < 3} {
+        puts "note: fewer than three spikes, so width, energy and dendrite figures are not computed"
+        return
+    }
+    measure::figure width_us [expr {[measure::mean_width $counted $falls] * 1e6}]
+
+    # Split the VDDN energy of whole periods into static and dynamic parts
+    set supply [lmap value [measure::column $table i(vvddn)] {expr {-$value}}]
+    dict for {name value} [spikes::energy $time $supply $counted $vddn] {
+        measure::figure $name $value
+    }
+
+    # Check that dendrite A has settled: halves of the window agree within 2%
+    set dendrite [measure::column $table i(vmeter_a)]
+    measure::figure dendrite_a_pa [expr {[measure::mean_over_edges $time $dendrite $counted] * 1e12}]
+    set settle [measure::halves_pct $time $dendrite $counted]
+    measure::figure settle_pct $settle
+    if {abs($settle) > 2} {
+        error "dendrite A has not settled: its halves differ by [format %.2f $settle]%"
+    }
+
+    # Count the next-stage soma's spikes driven by dendrite A
+    set next [measure::column $table v(next_a)]
+    set next_rises [measure::between [measure::crossings $time $next [expr {$vddn / 2}] 1] $open $close]
+    measure::figure next_spikes [llength $next_rises]
+    if {[llength $next_rises] > 0} {
+        measure::figure next_first_us [expr {([lindex $next_rises 0] - $open) * 1e6}]
+    } else {
+        puts "note: the next-stage soma did not fire, so next_first_us is not computed"
+    }
+}

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan of tsuru-dendrite was reviewed before any design work, by reviewers who had no part in it and who had only the specification and the plan. Each finding below was shown by a concrete case. A second review of the plan added the three cases R2-1 to R2-3. The table gives each failing case, its severity, the fix that the design carries, and the bench or test in this project that covers it. Where the covering run does not exist yet, the entry says which later work adds it, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - The gate node of the axon mirror (``vp``) starts near VDDN and settles with the mirror time constant, up to 2 ms at slow. A window opened right after power-up reads unsettled dendrites. A deck that starts ``vp`` low dumps charge into the loads instead.
+     - ``vp`` capacitance at most 0.25 pF, mean M3 current at least 40 pA, a 1.5 ms settle before every firing window, and a settled check (dendrite A's halves within 2%) that voids the run.
+     - spikes and crosstalk benches (``settle_pct``, run voided above 2%); planted fault on M2's gate, with the faults.
+   * - DR2
+     - high
+     - The next-stage soma must reach its trip charge inside the window. Too small a packet at slow, or too high a threshold at fast, leaves it silent.
+     - i_tr(0) held at 30 to 60 pA by the replica reference, code-7 packet 2.5 to 6 fC and at least half the membrane charge, rate at least 30 kHz at every corner.
+     - spikes bench (``next_spikes``, ``next_first_us``) at every corner; crossings target.
+   * - DR3
+     - high
+     - A slow input ramp reads every threshold high by the same offset, so the ratio of code 7 to code 0 reads far below its true value.
+     - Each threshold is found by bisection on a constant input, each trial five membrane time constants long, with a bracket check at 0.95 and 1.05 times the result.
+     - threshold bench at every corner (``bracket_ok``); known-answer test of the bisection on a synthetic integrate-and-fire deck.
+   * - DR4
+     - high
+     - When dendrites B and C step to code 7, their drains couple charge out of ``vp``. Averaged just after the step, A moves 6 to 21%.
+     - A's mean is compared between two settled windows of 20 periods, one before the step and one 1.5 ms after it. The kick is printed apart.
+     - crosstalk bench (``shift_pct``, ``kick_pct``); known-answer test with a decaying kick and a 3% step, up and down.
+   * - DR5
+     - high
+     - Subthreshold leakage rises 15 to 40 times from tt to ff at 70 C, so static power over the rate breaks 40 fJ at fast.
+     - VDDN static current at most 30 pA at tt and 1 nA at fast with long-L PMOS, threshold held by the reference so the fast rate stays up.
+     - spikes bench at fast (``energy_static_fj``, ``energy_dynamic_fj``).
+   * - DR6
+     - high
+     - The stock platform fills with decap cells, whose leakage with the counter's breaks the 40 nW power row.
+     - FILL_CELLS set to fill cells alone, and the power bench simulates the routed netlist as transistors once the flow exists.
+     - power bench at tt on the synthesised netlist; the flow and its decap count come with the flow work (pending).
+   * - DR7
+     - medium
+     - A slow level-shifter edge into a VDDL gate burns far more than the power budget.
+     - Output edge at most 2.5 ns and VDDL energy a spike bounded, by a regenerative, current-limited Wilson-mirror level shifter with an output buffer.
+     - level-shifter bench at every corner (``edge_ns``, ``energy_fj``); power row.
+   * - DR8
+     - medium
+     - A 1 us spike and a 1 us level-shifter delay together leave a runt, so the count is 0 while ngspice sees spikes.
+     - Rising delay at most 0.3 times the least spike width, the width taken at code 7 and 0.9 nA.
+     - spikes bench (``width_us``); level-shifter bench (``delay_us``); the code-7, 0.9 nA crossing comes with the crossings target.
+   * - DR9
+     - medium
+     - At fast and 0.9 nA the rate exceeded what a 1 MHz counter resolves, and one window could not serve slow and fast dice.
+     - 2 MHz bench clock, spikes at least three clocks apart, rate at most 150 kHz at 0.5 nA, window set for each die.
+     - logic bench (1.5 us spacing with the spike's phase swept against the clock).
+   * - DR10
+     - medium
+     - Judged at codes 1 to 7 from 1.5 times i_tr(0), the model row divides by a zero rate below each code's threshold.
+     - The row is judged at code 0 from 1.5 times i_tr(0); codes 1 to 7 are records over their own ranges.
+     - model bench, with the model work (pending).
+   * - DR11
+     - medium
+     - In test mode ``test_o`` collects leakage of A's array and of the off gates of B and C, several pA at fast.
+     - Whole ``test_o`` node at most 2 pA at fast and 70 C, with PMOS switches gated at VDDL or T-switches.
+     - mirror bench at fast (``leak_pct``).
+   * - DR12
+     - high
+     - No fixed gate bias of MN_K works at every corner, since its resting current rises about a hundredfold from tt to fast.
+     - ``vk`` rests at the gate voltage of a diode-connected replica of the MN_K unit fed by a 40 pA reference on ``ibias``.
+     - threshold bench at every corner (``itr0``); spikes bench at fast.
+   * - DR13
+     - high
+     - With ``vk`` at 0 V the bank's off branches leak nearly as much as the on ones, so i_tr(7)/i_tr(0) stays below 3.
+     - The replica bias puts the on branches far above the off ones.
+     - threshold bench (``ratio``, ``off_leak_pa``).
+   * - DR14
+     - high
+     - A silent code-7 dendrite mirrors every leakage out of ``vp``, enough at fast to fire the loads with no input.
+     - Every switch that can leak out of ``vp`` is a PMOS gated at VDDL or a T-switch; a silent code-7 dendrite carries at most 4 pA.
+     - quiet bench with weights 7, counting the loads' spikes.
+   * - DR15
+     - medium
+     - In test mode at fast, M3 is not saturated, off NMOS switches pull ``test_o``, and a firing neuron adds its packets.
+     - Narrow, long units, PMOS or T-switches into ``test_o``, ``hold`` blocks the packet, the tester sinks current from ``test_i`` behind 1 pF.
+     - mirror bench at every corner (``code4_na``, ``leak_pct``); known-answer test of the ``test_i`` sign.
+   * - DR16
+     - medium
+     - A sketch with short PMOS drew 3.8 nA at rest at fast, 126 fJ a spike at 10 kHz.
+     - VDDN static current at most 1 nA at fast, long-L PMOS throughout.
+     - spikes bench at fast (``static_pa``).
+   * - DR17
+     - medium
+     - Counting spikes on the level-shifted line hides a spike that the level shifter loses, and the supplies were never varied apart.
+     - Spikes counted at the axon's VDDN output, level-shifter edge at most 2.5 ns at every corner, crossings with the supplies apart.
+     - spikes bench (``count_error``); level-shifter bench; crossings target.
+   * - DR18
+     - low
+     - Shifting while the window synchroniser is still high corrupts the count, and a second window adds to the first.
+     - The counter clears when the window opens, counts only while the synchronised window is high, shifts three clocks after it falls and sticks at 4095.
+     - logic bench: back-to-back windows, shift right after a window, saturation.
+   * - DR19
+     - low
+     - A 1 by 1 um bench input mirror gives 0.55 nA for 0.5 nA and 0.1 nA at zero input at fast.
+     - Narrow, long bench mirrors, each bench printing its measured input current, and a DC rest-margin figure.
+     - every firing bench (``iin_na``); quiet bench (``rest_margin_mv``).
+   * - R2-1
+     - high
+     - With 0.5 nA on the input and VDDN ramped over 5 ms, the membrane passes the trip point while the supply is low, C_K gives ``vk`` no lift, and the soma stays high for good.
+     - See the soma's design notes.
+     - soma_ramp bench at every corner (``ramp_spikes``), a row of the project's own configuration.
+   * - R2-2
+     - high
+     - A unit that leaks at most 0.57 pA at fast needs more V_SG than the slow supply gives at the mirror's least current.
+     - See the axon's design notes.
+     - mirror and axon benches at slow and fast.
+   * - R2-3
+     - medium
+     - After a long silence, the first packets only move ``vp`` a little, so a short burst does not reach the next layer.
+     - See the axon's design notes.
+     - burst run of the axon bench.

@@ -1,0 +1,63 @@
+# Crosstalk measurement tests
+
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $project_root benches measure.tcl]
+source [file join $project_root benches crosstalk.tcl]
+
+# Build a dendrite current with a ripple each spike, a step of the given ratio and a decaying kick
+proc synthetic {ratio kick} {
+    set period 14e-6
+    set step 2.2e-3
+    set stop 4.4e-3
+    set times {}
+    set values {}
+    set edges {}
+    for {set k 0} {$k * 0.25e-6 < $stop} {incr k} {
+        set t [expr {$k * 0.25e-6}]
+        set level [expr {100e-12 * (1.0 + 0.2 * cos(2 * 3.141592653589793 * $t / $period))}]
+        if {$t >= $step} {
+            set level [expr {$level * $ratio * (1.0 + $kick * exp(-($t - $step) / 150e-6))}]
+        }
+        lappend times $t
+        lappend values $level
+    }
+    for {set k 0} {$k * $period < $stop} {incr k} {
+        lappend edges [expr {$k * $period}]
+    }
+    return [list $times $values $edges $step $stop]
+}
+
+# Step up by 3% with a kick of 30%
+lassign [synthetic 1.03 0.3] times values edges step stop
+set result [crosstalk::figures $times $values $edges $step $stop]
+check step_up_shift {near([dict get $result shift_pct], 3.0, 0.02)} [dict get $result shift_pct]
+check step_up_sign {[dict get $result shift_signed_pct] > 0} [dict get $result shift_signed_pct]
+check step_up_kick_apart {[dict get $result kick_pct] > 10} [dict get $result kick_pct]
+check step_up_before {near([dict get $result before_pa], 100.0, 0.01)} [dict get $result before_pa]
+
+# Step down by 3% with a kick the other way
+lassign [synthetic [expr {1 / 1.03}] -0.3] times values edges step stop
+set result [crosstalk::figures $times $values $edges $step $stop]
+check step_down_shift {near([dict get $result shift_pct], 2.913, 0.02)} [dict get $result shift_pct]
+check step_down_sign {[dict get $result shift_signed_pct] < 0} [dict get $result shift_signed_pct]
+check step_down_kick_apart {[dict get $result kick_pct] < -10} [dict get $result kick_pct]
+
+# A factor of two must show as 100%
+lassign [synthetic 2.0 0.0] times values edges step stop
+set result [crosstalk::figures $times $values $edges $step $stop]
+check factor_two {near([dict get $result shift_pct], 100.0, 0.01)} [dict get $result shift_pct]
+
+# A large kick that decays over 1 ms voids the run
+lassign [synthetic 1.03 0.3] times values edges step stop
+set slow_values {}
+foreach t $times value $values {
+    if {$t >= $step} {
+        set value [expr {$value * (1.0 + 3.0 * exp(-($t - $step) / 1e-3)) / (1.0 + 0.3 * exp(-($t - $step) / 150e-6))}]
+    }
+    lappend slow_values $value
+}
+expect_error unsettled_after {crosstalk::figures $times $slow_values $edges $step $stop}
+
+# Too few spikes, or a record that stops too soon, must fail
+expect_error too_few_spikes {crosstalk::figures $times $values [lrange $edges 0 10] $step $stop}
+expect_error short_record {crosstalk::figures $times $values [measure::between $edges 0 3.0e-3] $step 3.0e-3}

@@ -1,0 +1,58 @@
+# Energy measurement tests
+
+source [file join [file dirname [info script]] testlib.tcl]
+source [file join $project_root benches measure.tcl]
+source [file join $project_root benches spikes.tcl]
+
+# Build a supply current of 20 pA static plus a 1 nA, 10 us pulse after each edge
+proc supply_wave {period count} {
+    set times {}
+    set values {}
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        set base [expr {$k * $period}]
+        lappend edges $base
+        lappend times $base [expr {$base + 1e-9}] [expr {$base + 10e-6}] [expr {$base + 10.001e-6}]
+        lappend values 20e-12 1.02e-9 1.02e-9 20e-12
+    }
+    lappend times [expr {$count * $period}]
+    lappend values 20e-12
+    return [list $times $values $edges]
+}
+
+# 0.3 V, 10 fC a spike and 20 pA static at 14 us a period
+lassign [supply_wave 14e-6 10] times values edges
+set result [spikes::energy $times $values $edges 0.3]
+set expected_dynamic [expr {0.3 * 1e-9 * 10e-6 * 1e15}]
+set expected_static [expr {0.3 * 20e-12 * 14e-6 * 1e15}]
+check energy_total {near([dict get $result energy_fj], $expected_dynamic + $expected_static, 0.005)} [dict get $result energy_fj]
+check energy_static {near([dict get $result energy_static_fj], $expected_static, 0.01)} [dict get $result energy_static_fj]
+check energy_dynamic {near([dict get $result energy_dynamic_fj], $expected_dynamic, 0.01)} [dict get $result energy_dynamic_fj]
+check static_current {near([dict get $result static_pa], 20.0, 0.01)} [dict get $result static_pa]
+
+# Twice the period doubles the static part and keeps the dynamic one
+lassign [supply_wave 28e-6 10] times values edges
+set slow [spikes::energy $times $values $edges 0.3]
+check static_doubles {near([dict get $slow energy_static_fj], 2 * $expected_static, 0.01)} [dict get $slow energy_static_fj]
+check dynamic_kept {near([dict get $slow energy_dynamic_fj], $expected_dynamic, 0.01)} [dict get $slow energy_dynamic_fj]
+
+# Too few edges must fail
+expect_error energy_two_edges {spikes::energy $times $values [lrange $edges 0 1] 0.3}
+
+# The settled check sees a 5% drift between halves, in both directions
+set times {}
+set rising {}
+set falling {}
+for {set k 0} {$k <= 1000} {incr k} {
+    set t [expr {$k * 1e-6}]
+    lappend times $t
+    lappend rising [expr {$t < 500e-6 ? 100e-12 : 105e-12}]
+    lappend falling [expr {$t < 500e-6 ? 105e-12 : 100e-12}]
+}
+set edges {}
+for {set k 0} {$k <= 20} {incr k} {
+    lappend edges [expr {$k * 50e-6}]
+}
+check halves_rising {near([measure::halves_pct $times $rising $edges], 5.0, 0.01)} [measure::halves_pct $times $rising $edges]
+check halves_falling {near([measure::halves_pct $times $falling $edges], -4.7619, 0.01)} [measure::halves_pct $times $falling $edges]
+expect_error halves_too_short {measure::halves_pct $times $rising [lrange $edges 0 2]}

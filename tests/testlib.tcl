@@ -1,0 +1,48 @@
+# Test helpers
+
+set project_root [file normalize [file join [file dirname [info script]] ..]]
+
+# Report one case from a condition
+proc check {name condition {detail ""}} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: $detail"
+    }
+}
+
+# Report one case that passes when the script raises an error
+proc expect_error {name script} {
+    if {[catch {uplevel 1 $script} message]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name: no error, returned '$message'"
+    }
+}
+
+# Compare a number with its known answer within a relative tolerance
+proc tcl::mathfunc::near {value expected tolerance} {
+    if {$expected == 0} {
+        return [expr {abs($value) <= $tolerance}]
+    }
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+# Write a wrdata-like table to a file under the build folder
+proc write_table {path names rows} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $names " "]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+    return $path
+}
+
+proc scratch_dir {name} {
+    set dir [file join $::project_root build tests $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
