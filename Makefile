@@ -20,24 +20,24 @@ tools:
 	@test -f $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib || { echo "error: sg13g2_stdcell Liberty is missing under $(KIT)"; exit 1; }
 	@echo "tools and kit found"
 
-rtl: build/rtl/spike_counter.vvp build/rtl/spike_counter.spice
+rtl: build/cosim/spike_counter.vvp build/rtl/spike_counter.spice
 
-build/rtl/spike_counter.vvp: rtl/spike_counter.sv
-	@mkdir -p build/rtl
+build/cosim/spike_counter.vvp: rtl/spike_counter.sv
+	@mkdir -p build/cosim
 	@echo "building the counter for d_cosim"
 	iverilog -g2012 -o $@ $<
 
 build/rtl/spike_counter.spice: rtl/spike_counter.sv rtl/synth.tcl
 	@mkdir -p build/rtl
 	@echo "synthesising the counter onto sg13g2_stdcell"
-	yosys -q -c rtl/synth.tcl > build/rtl/synth.log
+	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 
 # Run the main job: the whole neuron at typical
 sim: all
 	signoff sim signoff/neuron.toml spikes --corner tt
 
-logic: rtl
-	sh tb/run.sh
+logic:
+	bash tb/run.sh
 
 tests: all
 	tclsh tests/run.tcl

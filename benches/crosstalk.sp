@@ -13,7 +13,7 @@ vrail_b rail_b 0 pwl(0 0 20u 0 30u {vdd})
 vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
 
 * input and reference
-xin in_src rail_in 0 input_source iin=0.5n
+xin in_src rail_in 0 input_source iin=0.5n tstart=100u
 vmeter_in in_src in 0
 xbias ibias vddn 0 bias_source
 
@@ -58,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) v(wb0) i(vmeter_a) v(vddn) v(vddl)
-tran 100n 4.4m
+tran 100n 4.4m 0 1u
 wrdata crosstalk.data v(xdut.spike) v(wb0) i(vmeter_a) v(vddn) v(vddl)
 .endc
 .end

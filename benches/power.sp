@@ -13,7 +13,7 @@ vrail_b rail_b 0 pwl(0 0 20u 0 30u {vdd})
 vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
 
 * input and reference
-xin in_src rail_in 0 input_source iin=0.5n
+xin in_src rail_in 0 input_source iin=0.5n tstart=100u
 vmeter_in in_src in 0
 xbias ibias vddn 0 bias_source
 
@@ -59,6 +59,10 @@ rclk low_l clk 1k
 rrst rst_src rst_n 1k
 rwin low_l win 1k
 rshift low_l shift 1k
+cclk clk 0 10f
+crst rst_n 0 10f
+cwin win 0 10f
+cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 spike_counter
 csdo sdo 0 5f
 
@@ -67,7 +71,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
-tran 100n 1.8m
+tran 100n 1.8m 0 1u
 wrdata power.data v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
 .endc
 .end

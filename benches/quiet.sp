@@ -12,7 +12,7 @@ vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
 vrail_t rail_t 0 pwl(0 0 20u 0 30u {vdd})
 
 * zero input through the bench mirror, and the reference
-xin in_src rail_in 0 input_source iin=0
+xin in_src rail_in 0 input_source iin=0 tstart=100u
 vmeter_in in_src in 0
 xbias ibias vddn 0 bias_source
 
@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(out_t) v(mem_t) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
-tran 100n 2m
+tran 100n 2m 0 1u
 wrdata quiet.data v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(out_t) v(mem_t) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
 .endc
 .end

@@ -36,7 +36,7 @@ measure::run {
 
     # Rest margin: trip voltage of the swept copy against the resting membrane
     set trip_out [measure::crossings $time [measure::column $table v(out_t)] [expr {$vddn / 2}] 1]
-    set trip_times [measure::between $trip_out 1m $stop]
+    set trip_times [measure::between $trip_out 1e-3 $stop]
     if {[llength $trip_times] == 0} {
         error "the swept soma never trips"
     }

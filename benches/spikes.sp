@@ -3,7 +3,10 @@ tsuru-dendrite spikes: code 0, 0.5 nA, weights 7, counter co-simulated
 .include benches/bench_cells.spice
 .include benches/counter_cosim.spice
 
-.param t_window=1.5m t_close=2.0m t_shift=2.006m t_stop=2.03m
+.model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
+
+* window and shift edges lie between clock edges; shift follows the fifth clock after the window
+.param t_window=1.5001m t_close=2.0001m t_shift=2.00275m t_shift_end=2.00875m
 
 * supplies, logic first
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -14,7 +17,7 @@ vrail_b rail_b 0 pwl(0 0 20u 0 30u {vdd})
 vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
 
 * input and reference
-xin in_src rail_in 0 input_source iin=0.5n
+xin in_src rail_in 0 input_source iin=0.5n tstart=100u
 vmeter_in in_src in 0
 xbias ibias vddn 0 bias_source
 
@@ -55,13 +58,17 @@ xload_c den_c next_c rail_c 0 next_stage
 * counter pins and bench clock through 1 kOhm with 10 ns edges
 cspike_l spike_l 0 5f
 vclk clk_src 0 pulse(0 {vddl} 50u 10n 10n 240n 500n)
-vrst rst_src 0 pwl(0 0 40u 0 40.01u {vddl})
+vrst rst_src 0 pwl(0 0 10u {vddl} 15u {vddl} 15.01u 0 40u 0 40.01u {vddl})
 vwin win_src 0 pwl(0 0 {t_window} 0 {t_window+10n} {vddl} {t_close} {vddl} {t_close+10n} 0)
-vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl})
+vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl} {t_shift_end} {vddl} {t_shift_end+10n} 0)
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rwin win_src win 1k
 rshift shift_src shift 1k
+cclk clk 0 10f
+crst rst_n 0 10f
+cwin win 0 10f
+cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 counter_cosim
 
 .control
@@ -69,7 +76,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
-tran 50n 2.03m
+tran 50n 2.012m 0 1u
 wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
 .endc
 .end

@@ -28,7 +28,7 @@ measure::run {
     measure::figure rate_khz [expr {$spikes / ($close - $open) / 1e3}]
 
     # Read the counter's result from its shifted-out bits
-    set count [counter::read_count $time [measure::column $table v(clk)] \
+    set count [counter_read::count $time [measure::column $table v(clk)] \
         [measure::column $table v(shift)] [measure::column $table v(sdo)] $vddl]
     measure::figure count $count
     measure::figure count_error [expr {abs($count - $spikes)}]

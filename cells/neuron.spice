@@ -12,9 +12,9 @@ xaxon out spike spike_b vp hold vddn vss axon
 xshift spike spike_b spike_l vddl vss level_shifter
 
 * dendrites
-xden_a vp wa0 wa1 wa2 array_a vddn vddl vss dendrite
-xden_b vp wb0 wb1 wb2 array_b vddn vddl vss dendrite
-xden_c vp wc0 wc1 wc2 array_c vddn vddl vss dendrite
+xden_a vp wa0 wa1 wa2 array_a vddn vss dendrite
+xden_b vp wb0 wb1 wb2 array_b vddn vss dendrite
+xden_c vp wc0 wc1 wc2 array_c vddn vss dendrite
 
 * test access
 xmux array_a array_b array_c den_a den_b den_c vp test_i test_o sel_a sel_b sel_c hold

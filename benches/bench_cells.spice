@@ -1,0 +1,29 @@
+* bench cells
+
+* input mirror
+* Narrow, long PMOS pair on its own rail, 16 pA at zero input at fast (a 1/1 um pair leaks 93 pA).
+* The ideal reference pulls the diode gate below vss where it must, so 0.9 nA still flows at slow.
+* The reference ramps from tstart, never before the rail.
+.subckt input_source out rail vss iin=0.5n tramp=10u tstart=0
+iref gate vss pwl(0 0 {tstart} 0 {tstart+tramp} {iin})
+xdiode gate gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xout out gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends input_source
+
+* bias reference
+* 40 pA into ibias from a PMOS mirror on vddn, long enough to stay saturated with the replica near 0.12 V
+.subckt bias_source out vddn vss iref=40p tramp=10u
+iref gate vss pwl(0 0 {tramp} {iref})
+xdiode gate gate vddn vddn sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xout out gate vddn vddn sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends bias_source
+
+* next-stage load
+* A soma and its bank at code 0 with its own bias, all on rail
+.subckt next_stage mem out rail vss
+xsoma mem out out_b vk ibias rail vss soma
+xbank mem vk vss vss vss vss threshold_bank
+xbias ibias rail vss bias_source
+cwaxon out vss 2f
+cwaxonb out_b vss 2f
+.ends next_stage

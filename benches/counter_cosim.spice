@@ -1,0 +1,31 @@
+* Spike counter, RTL co-simulated through d_cosim
+
+* The deck defines the d_cosim model counter_rtl, since only the deck knows the
+* project root:
+*   .model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
+
+.subckt counter_cosim clk rst_n spike win shift sdo vddl vss
+
+* sample the VDDL lines at half the supply
+.model counter_in adc_bridge(in_low={0.5*vddl-0.001} in_high={0.5*vddl+0.001} rise_delay=1n fall_delay=1n)
+.model counter_out dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=1n t_fall=1n)
+
+* Filter every line through an inertial buffer. Without it, a bridge event from
+* a rejected analog step reached Icarus as a 20 ps pulse and toggled the spike
+* flop twice, so one spike in thirteen was lost.
+.model counter_filter d_buffer(rise_delay=1n fall_delay=1n inertial_delay=true)
+
+ain [clk rst_n spike win shift] [clk_a rst_n_a spike_a win_a shift_a] counter_in
+afilter_clk clk_a clk_d counter_filter
+afilter_rst rst_n_a rst_n_d counter_filter
+afilter_spike spike_a spike_d counter_filter
+afilter_win win_a win_d counter_filter
+afilter_shift shift_a shift_d counter_filter
+acounter [clk_d rst_n_d spike_d win_d shift_d] [sdo_d] counter_rtl
+aout [sdo_d] [sdo_src] counter_out
+
+* output stage of the flop driving the pin
+rout sdo_src sdo 1k
+cout sdo vss 10f
+
+.ends

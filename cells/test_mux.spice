@@ -1,0 +1,68 @@
+* test mux
+
+.subckt test_mux a_in b_in c_in a_out b_out c_out vp test_i test_o sel_a sel_b sel_c hold vddn vddl vss
+
+* select decode at VDDL, hold = sel_a or sel_b or sel_c
+* Minimum lv logic: the selects are static, so only leakage matters.
+xp_any1 any1 sel_a vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xp_any2 any2 sel_b any1 vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xp_any3 hold_b sel_c any2 vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_any1 hold_b sel_a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xn_any2 hold_b sel_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xn_any3 hold_b sel_c vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xp_hold hold hold_b vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_hold hold hold_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* select complements
+xp_nsa sel_a_b sel_a vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_nsa sel_a_b sel_a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xp_nsb sel_b_b sel_b vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_nsb sel_b_b sel_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xp_nsc sel_c_b sel_c vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_nsc sel_c_b sel_c vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* T-switches
+* Each is two minimum NMOS in series gated at VDDL, with the middle node held at vddn while off.
+* The outer NMOS then sees V_GS below zero and leaks toward vp or test_o, never out of them.
+* Minimum NMOS because longer lv NMOS leak more (halo implants), and at VDDL a minimum one
+* passes 1 nA with a negligible drop. The keepers are long PMOS that only supply leakage.
+
+* vp to test_i
+xt_vp_1 vp hold t_vp vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_vp_2 t_vp hold test_i vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_vp_k t_vp hold vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* array A to den_a and to test_o
+xt_ad_1 a_in sel_a_b t_ad vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ad_2 t_ad sel_a_b a_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ad_k t_ad sel_a_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_1 a_in sel_a t_at vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_2 t_at sel_a test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_k t_at sel_a vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* array B
+xt_bd_1 b_in sel_b_b t_bd vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bd_2 t_bd sel_b_b b_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bd_k t_bd sel_b_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_1 b_in sel_b t_bt vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_2 t_bt sel_b test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_k t_bt sel_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* array C
+xt_cd_1 c_in sel_c_b t_cd vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_cd_2 t_cd sel_c_b c_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_cd_k t_cd sel_c_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_1 c_in sel_c t_ct vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_2 t_ct sel_c test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_k t_ct sel_c vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+
+* estimated wire loads
+cw_vp vp vss 2f
+cw_test_i test_i vss 3f
+cw_test_o test_o vss 3f
+cw_hold hold vss 3f
+cw_a a_in vss 1f
+cw_b b_in vss 1f
+cw_c c_in vss 1f
+
+.ends test_mux

@@ -1,0 +1,63 @@
+# Logic family: level shifter and spike counter
+
+## Level shifter
+
+The level shifter lifts the axon's spike (0.27 to 0.33 V) to the logic supply (1.08 to 1.32 V) for the counter's spike input. The spike pulls an internal node y down directly through one long-channel NMOS, so the rising output edge needs no mirror and meets no contention while spike_b still lags one axon stage behind. When the spike ends, spike_b drives a PMOS mirror of ratio 3 that pulls y back up. That mirror is enabled by a cut node that rises as y falls and drops again, at the pace of the spike_b current, once y is back high. Neither steady state draws more than leakage.
+
+At rest and through power-up, a mirror of the off current of an NMOS three times as wide as the input device holds y high. It tracks the input device's own leakage over every corner, so it wins over leakage and never over a spike. A three-inverter buffer follows. Its first inverter has a long PMOS to limit the crowbar current while y moves slowly, and its last stage drives the flop clock pin and its wire (about 10 fF) within the standard cells' 2.5 ns transition.
+
+### Results
+
+Schematic, `level_shifter` bench, 3 us pulses through axon-like output stages, loaded by the clock inverter of sg13g2_dfrbp_1 and 5 fF of wire. The energy is taken over one 10 us period with the rest current subtracted.
+
+| Figure | tt | slow | fast | fast, VDDN 0.27 V |
+|---|---|---|---|---|
+| delay_us (limit 0.2 at tt, 0.45 worst) | 0.058 | no output | 0.0053 | 0.012 |
+| edge_ns (limit 2.5) | 0.2 | no output | 0.1 | 0.1 |
+| fall_ns | 0.4 | no output | 0.1 | 0.1 |
+| energy_fj (limit 60) | 55.6 | | 105 | 120 |
+| static_pa | 314 | 7.9 | 12760 | 12760 |
+| startup_pct, after VDDL is up (limit 10) | 0.0001 | 0.0001 | 0.0004 | 0.0004 |
+| startup_ramp_pct, during the VDDL ramp | 10.2 | 18.6 | 5.3 | 5.3 |
+
+At fast the energy exceeds 60 fJ because leakage flows for the whole 3 us spike: the keeper's full current and the reset mirror's copy of the spike_b device's off current together reach about 10 nA at ff and 70 C. During the VDDL ramp, below about 0.5 V, every device is off and the nodes divide capacitively, which gives the ramp peaks above. Once VDDL is up the spike line stays at microvolts.
+
+At slow the bench's axon-like output stage (PMOS 0.3/0.5 um, the axon's present spike driver) lifts the spike line to only 0.18 V within the 3 us pulse, so the output never switches and the bench fails. With 10 us pulses (a run outside the bench) the output switches 2.0 us after the input's midpoint, with a 1.7 ns edge and 78 fJ over a 20 us period. The delay there is set by the input ramp, because the input device still carries only about a nanoampere at the midpoint of a 0.27 V swing.
+
+## Spike counter
+
+The RTL, its registers and the read-out sequence are described in the Spike counter document beside the source. The self-checking testbench compares every count with a reference that counts a spike when the first clock edge after it falls between the first clock edges after the window's rise and fall. It covers a 1.5 us spike spacing with the phase swept in 5 ns steps, trains swept across both window edges, narrow and wide spikes, random spacing, back-to-back windows, spikes outside the window, a shift asserted inside the window, a shift at the earliest allowed edge and later, and saturation at 4095 and beyond. A counter whose edge detect samples the first synchroniser stage fails 100 of the 285 checks, because it counts one clock early against the window.
+
+### How the count is read
+
+Deassert `win`, keep `shift` low through the first five rising clock edges after that, then assert `shift` on a falling clock edge. Sample `sdo` before each of the next 12 rising edges: the first sample is bit 11 and the twelfth is bit 0. In ngspice benches, `counter_read::count` in `benches/counter_read.tcl` does this from a wrdata file written with `wr_singlescale` and `wr_vecnames`. It finds the rising clock edges at which `shift` is above half the supply, samples `sdo` at the falling clock edge before each of the first 12 of them, and builds the count MSB first. It fails when fewer than 12 such edges exist, when `sdo` sits between 30% and 70% of the supply (an unknown bit from the co-simulation lands at half the supply), or when a column is missing or not numeric.
+
+## Co-simulation
+
+`benches/counter_cosim.spice` bridges the VDDL lines at half the supply into the RTL under Icarus (d_cosim, `ivlng`) and drives `sdo` back through 1 kOhm. The deck defines the d_cosim model with the compiled file under `$ROOT/build/cosim`, which signoff replaces with the project root. The `counter_demo` deck sends 13 pulses of 2 us, 5 us apart, through the level shifter into the counter, reads the count from the shifted-out bits with `counter_read::count`, and counts the pulses on the level shifter's input inside the window.
+
+| Corner | pulses | count | count_error |
+|---|---|---|---|
+| tt | 13 | 13 | 0 |
+| slow | 13 | 0 | 13 |
+| fast | 13 | 13 | 0 |
+
+At slow the level shifter does not switch, as in its own bench.
+
+## Synthesis
+
+`rtl/synth.tcl` maps the counter onto the typical sg13g2_stdcell library with the platform's don't-use cells left out, and writes `build/rtl/spike_counter.spice`, a subcircuit `spike_counter clk rst_n spike win shift sdo VDD VSS` that includes the kit's stdcell SPICE itself. The netlist holds 102 cells: 20 sg13g2_dfrbpq_1 flops and 82 gates. The `counter_idle` deck ramps VDDL, pulses reset and stops the clock. Its VDDL current at rest is 14.8 nA at tt (17.7 nW), schematic, with sdo held low.
+
+## Design failures
+
+| Failure | Cause | Fix | Run |
+|---|---|---|---|
+| A first level shifter (input current mirrored onto the output node, a PMOS gated by the output limiting the input branch) held its node at 0.87 V at tt and never switched at slow. | The limiter regulates the node to VDDL less two source-gate voltages, so the swing never completes and the next inverter conducts. | Replaced by a delayed cut of the input branch and a hold current from the cut switch's leakage. | trial deck, tt and slow |
+| The second version drew 274 fJ a spike at tt and lifted the spike line to 97% of VDDL during power-up. | spike_b lags spike by one axon stage, so the input mirror fought the reset device for 200 ns. At power-up both inputs are at 0 V, and coupling plus the keeper latched the output node high. | Inverted the structure: spike pulls the node down directly, the reset mirror is cut at rest, and a leakage-tracking mirror keeps the node high. | `level_shifter`, tt |
+| The third version drew 77 fJ a spike at tt. | Crowbar current in the first buffer inverter while its input moves slowly (21 fJ on the rising edge), and the reset mirror's diode current. | First inverter with a short NMOS and a long PMOS, reset mirror ratio 3, a minimum PMOS in the second inverter: 55.6 fJ. | `level_shifter`, tt |
+| At slow the level shifter does not switch within a 3 us pulse. | The axon-like output stage lifts the spike line too slowly at ss, 0 C and 0.27 V. | Open. | `level_shifter`, slow |
+| The co-simulated counter read 12 for 13 clean pulses at tt. | A bridge event from a rejected analog step reached Icarus as a 20 ps pulse on the spike line, so the toggle flop toggled twice. | An inertial 1 ns buffer on every line into the co-simulation. | `counter_demo`, tt |
+| The counter read X in the low bits in Icarus and in the co-simulation. | The flops reset on a falling edge of rst_n, and a line that starts low gives none, so the toggle flop stayed unknown. | The testbench asserts reset by an edge, the reset test starts rst_n unknown, and the co-simulated benches pulse reset once VDDL is up. | `spike_counter_tb`; `counter_demo`, tt |
+| The testbench's reference at first dropped a spike that rose in the same clock period as the window, and 12 checks failed on a correct design. | The reference cleared its queue at the window's rise. | The reference keeps spikes whose first clock edge is the window's. | `spike_counter_tb` |
+| Yosys `check` reported sdo undriven. | The library cells were unknown to it, so their output pins had no direction. | Read the Liberty file as black boxes first. | `rtl/synth.tcl` |
+| The idle deck stopped with 'timestep too small' on clk, and took 4 minutes with a 10 ns step. | Input lines with only 1 kOhm and a gate on them, and a maximum step of 10 ns over 200 us. | 10 fF on each line and a 0.1 us step; 35 s. | `counter_idle`, tt |
