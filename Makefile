@@ -6,8 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PDK_ROOT
 export TMPDIR ?= /tmp
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools rtl sim test tests signoff logic crossings clean
+.PHONY: all tools rtl sim test tests logic clean
 
 all: tools rtl
 
@@ -20,7 +21,7 @@ tools:
 	@test -f $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib || { echo "error: sg13g2_stdcell Liberty is missing under $(KIT)"; exit 1; }
 	@echo "tools and kit found"
 
-rtl: build/cosim/spike_counter.vvp build/rtl/spike_counter.spice
+rtl: build/cosim/spike_counter.vvp build/rtl/spike_counter.spice build/flow/spike_counter_routed.spice
 
 build/cosim/spike_counter.vvp: rtl/spike_counter.sv
 	@mkdir -p build/cosim
@@ -32,12 +33,17 @@ build/rtl/spike_counter.spice: rtl/spike_counter.sv rtl/synth.tcl
 	@echo "synthesising the counter onto sg13g2_stdcell"
 	TMPDIR=/tmp yosys -q -c rtl/synth.tcl
 
+build/flow/spike_counter_routed.spice: rtl/spike_counter.sv flow/config.mk flow/constraint.sdc flow/run.tcl
+	@echo "placing and routing the counter with the stock OpenROAD flow"
+	tclsh flow/run.tcl build/flow
+
 # Run the main job: the whole neuron at typical
 sim: all
 	signoff sim signoff/neuron.toml spikes --corner tt
 
 logic:
 	bash tb/run.sh
+
 
 tests: all
 	tclsh tests/run.tcl

@@ -57,8 +57,8 @@ xload_c den_c next_c rail_c 0 next_stage
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.spike) v(wb0) i(vmeter_a) v(vddn) v(vddl)
+save v(xdut.spike) v(next_a) v(wb0) i(vmeter_a) v(vddn) v(vddl)
 tran 100n 4.4m 0 1u
-wrdata crosstalk.data v(xdut.spike) v(wb0) i(vmeter_a) v(vddn) v(vddl)
+wrdata crosstalk.data v(xdut.spike) v(next_a) v(wb0) i(vmeter_a) v(vddn) v(vddl)
 .endc
 .end

@@ -7,7 +7,7 @@ namespace eval crosstalk {
 }
 
 # Mean of dendrite A before the step, just after it, and settled after it
-proc crosstalk::figures {times values edges step stop} {
+proc crosstalk::figures {times values edges step stop {load_edges {}}} {
     variable periods
     variable settle_time
     variable settle_limit_pct
@@ -26,6 +26,11 @@ proc crosstalk::figures {times values edges step stop} {
     if {[lindex $settled 0] < $step + $settle_time} {
         error "the settled window starts [format %.0f [expr {([lindex $settled 0] - $step) * 1e6}]] us after the step, before the settling time"
     }
+
+    # Bound each window by whole periods of the load where the load fires
+    set before [measure::whole_load_periods $before $load_edges 0 $step]
+    set kick [measure::whole_load_periods $kick $load_edges $step $stop]
+    set settled [measure::whole_load_periods $settled $load_edges [expr {$step + $settle_time}] $stop]
 
     # Check that both windows are settled
     foreach name {before settled} {

@@ -17,7 +17,8 @@ measure::run {
 
     set rises [measure::crossings $time [measure::column $table v(xdut.spike)] [expr {$vddn / 2}] 1]
     set dendrite [measure::column $table i(vmeter_a)]
-    set figures [crosstalk::figures $time $dendrite $rises $step [lindex $time end]]
+    set load [measure::crossings $time [measure::column $table v(next_a)] [expr {$vddn / 2}] 1]
+    set figures [crosstalk::figures $time $dendrite $rises $step [lindex $time end] $load]
     dict for {name value} $figures {
         measure::figure $name $value
     }

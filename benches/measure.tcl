@@ -176,10 +176,43 @@ proc measure::mean_over_edges {times values edges} {
     return [measure::mean $times $values [lindex $edges 0] [lindex $edges end]]
 }
 
+# Widen a window of spike edges to whole periods of a load that fires in it
+# The load's own spikes move charge through the meter, so a window must hold whole load cycles.
+# Each end moves out to the nearest load spike within [low, high], or in where there is none.
+proc measure::whole_load_periods {edges load_edges {low -1e300} {high 1e300}} {
+    set first [lindex $edges 0]
+    set last [lindex $edges end]
+    set start {}
+    set stop {}
+    foreach edge $load_edges {
+        if {$edge <= $first && $edge >= $low} {
+            set start $edge
+        }
+        if {$edge >= $last && $edge <= $high && $stop eq {}} {
+            set stop $edge
+        }
+    }
+    set inner [lmap edge $load_edges {expr {$edge >= $first && $edge <= $last ? $edge : [continue]}}]
+    if {$start eq {}} {
+        set start [lindex $inner 0]
+    }
+    if {$stop eq {}} {
+        set stop [lindex $inner end]
+    }
+    if {$start eq {} || $stop eq {}} {
+        return $edges
+    }
+    set inside [lmap edge $load_edges {expr {$edge >= $start && $edge <= $stop ? $edge : [continue]}}]
+    if {[llength $inside] < 3} {
+        return $edges
+    }
+    return $inside
+}
+
 # Change between the halves of a window of whole periods, in percent
 proc measure::halves_pct {times values edges} {
-    if {[llength $edges] < 5} {
-        error "fewer than four periods to split into halves"
+    if {[llength $edges] < 3} {
+        error "fewer than two periods to split into halves"
     }
     set half [expr {[llength $edges] / 2}]
     set first [measure::mean_over_edges $times $values [lrange $edges 0 $half]]

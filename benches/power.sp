@@ -1,7 +1,7 @@
-tsuru-dendrite power: code 0, 0.5 nA, weights 7, counter idle as transistors
+tsuru-dendrite power: code 0, 0.5 nA, weights 7, routed counter idle as transistors
 .include cells/neuron.spice
 .include benches/bench_cells.spice
-.include build/rtl/spike_counter.spice
+.include build/flow/spike_counter_routed.spice
 
 
 * supplies, logic first

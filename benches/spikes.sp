@@ -56,8 +56,9 @@ xload_b den_b next_b rail_b 0 next_stage
 xload_c den_c next_c rail_c 0 next_stage
 
 * counter pins and bench clock through 1 kOhm with 10 ns edges
+* The clock starts 50 us before the window, since the counter has nothing to do before it.
 cspike_l spike_l 0 5f
-vclk clk_src 0 pulse(0 {vddl} 50u 10n 10n 240n 500n)
+vclk clk_src 0 pulse(0 {vddl} {t_window-50u} 10n 10n 240n 500n)
 vrst rst_src 0 pwl(0 0 10u {vddl} 15u {vddl} 15.01u 0 40u 0 40.01u {vddl})
 vwin win_src 0 pwl(0 0 {t_window} 0 {t_window+10n} {vddl} {t_close} {vddl} {t_close+10n} 0)
 vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl} {t_shift_end} {vddl} {t_shift_end+10n} 0)

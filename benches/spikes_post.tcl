@@ -27,6 +27,17 @@ measure::run {
     measure::figure spikes $spikes
     measure::figure rate_khz [expr {$spikes / ($close - $open) / 1e3}]
 
+    # Count the next-stage soma's spikes driven by dendrite A
+    set next [measure::column $table v(next_a)]
+    set next_all [measure::crossings $time $next [expr {$vddn / 2}] 1]
+    set next_rises [measure::between $next_all $open $close]
+    measure::figure next_spikes [llength $next_rises]
+    if {[llength $next_rises] > 0} {
+        measure::figure next_first_us [expr {([lindex $next_rises 0] - $open) * 1e6}]
+    } else {
+        puts "note: the next-stage soma did not fire, so next_first_us is not computed"
+    }
+
     # Read the counter's result from its shifted-out bits
     set count [counter_read::count $time [measure::column $table v(clk)] \
         [measure::column $table v(shift)] [measure::column $table v(sdo)] $vddl]
@@ -51,20 +62,12 @@ measure::run {
 
     # Check that dendrite A has settled: halves of the window agree within 2%
     set dendrite [measure::column $table i(vmeter_a)]
-    measure::figure dendrite_a_pa [expr {[measure::mean_over_edges $time $dendrite $counted] * 1e12}]
-    set settle [measure::halves_pct $time $dendrite $counted]
+    set window [measure::whole_load_periods $counted $next_all]
+    measure::figure dendrite_a_pa [expr {[measure::mean_over_edges $time $dendrite $window] * 1e12}]
+    set settle [measure::halves_pct $time $dendrite $window]
     measure::figure settle_pct $settle
     if {abs($settle) > 2} {
         error "dendrite A has not settled: its halves differ by [format %.2f $settle]%"
     }
 
-    # Count the next-stage soma's spikes driven by dendrite A
-    set next [measure::column $table v(next_a)]
-    set next_rises [measure::between [measure::crossings $time $next [expr {$vddn / 2}] 1] $open $close]
-    measure::figure next_spikes [llength $next_rises]
-    if {[llength $next_rises] > 0} {
-        measure::figure next_first_us [expr {([lindex $next_rises 0] - $open) * 1e6}]
-    } else {
-        puts "note: the next-stage soma did not fire, so next_first_us is not computed"
-    }
 }

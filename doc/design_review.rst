@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tsuru-dendrite was reviewed before any design work, by reviewers who had no part in it and who had only the specification and the plan. Each finding below was shown by a concrete case. A second review of the plan added the three cases R2-1 to R2-3. The table gives each failing case, its severity, the fix that the design carries, and the bench or test in this project that covers it. Where the covering run does not exist yet, the entry says which later work adds it, and the item stands in ``signoff/pending``.
+Before any design work, four reviews with no part in the plan read the specification and the plan and worked concrete cases through them (DR1 to DR19). A second review of the plan, by reading only, added the three cases R2-1 to R2-3, each of which was then run here. The table gives each failing case, its severity, the fix that the design carries, and the bench or test in this project that covers it. Where the covering run does not exist yet, the entry says which later work adds it, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of tsuru-dendrite was reviewed before any design work, by reviewers who
      - high
      - The stock platform fills with decap cells, whose leakage with the counter's breaks the 40 nW power row.
      - FILL_CELLS set to fill cells alone, and the power bench simulates the routed netlist as transistors once the flow exists.
-     - power bench at tt on the synthesised netlist; the flow and its decap count come with the flow work (pending).
+     - flow bench (``decap_cells``, ``leakage_nw`` of the routed netlist, printed); power bench at tt on the routed netlist as transistors.
    * - DR7
      - medium
      - A slow level-shifter edge into a VDDL gate burns far more than the power budget.
@@ -109,16 +109,16 @@ The plan of tsuru-dendrite was reviewed before any design work, by reviewers who
      - every firing bench (``iin_na``); quiet bench (``rest_margin_mv``).
    * - R2-1
      - high
-     - With 0.5 nA on the input and VDDN ramped over 5 ms, the membrane passes the trip point while the supply is low, C_K gives ``vk`` no lift, and the soma stays high for good.
-     - See the soma's design notes.
-     - soma_ramp bench at every corner (``ramp_spikes``), a row of the project's own configuration.
+     - With 0.5 nA on the input and VDDN ramped over 5 ms, the membrane passes the trip point while the supply is low, C_K gives ``vk`` no lift, and the soma stays high for good. The first cut of the plan's soma latched exactly so at tt.
+     - While the spike output is high, a long PMOS charges C_K from ``out``, so the spike ends whatever the supply does. The replica sets only the rest level of ``vk``. Fixed at tt (28 spikes in the last 0.5 ms). At slow and fast the soma still latches, because the replica bias cannot hold the threshold there (see ``signoff/pending``).
+     - soma_ramp bench at every corner (``ramp_spikes``), the row ``slow_ramp`` of the project's own configuration.
    * - R2-2
      - high
-     - A unit that leaks at most 0.57 pA at fast needs more V_SG than the slow supply gives at the mirror's least current.
-     - See the axon's design notes.
-     - mirror and axon benches at slow and fast.
+     - A unit that leaks at most 0.57 pA at fast needs more V_SG than the slow supply gives at the mirror's least current. One unit's DC curve confirms it: 2.0 pA at V_SG = 0 at fast, and 10 pA at slow needs 0.28 V.
+     - The packet is drawn by a charge pump, so ``vp`` can go below vss and the packet does not collapse (the mirror bench runs at ``vp`` = -79 mV at slow). The fast leakage is still open: a well bias for M3 and the arrays needs a port that the cells do not have yet.
+     - mirror bench at slow and fast; rows ``function`` (slow) and ``quiet`` (fast).
    * - R2-3
      - medium
-     - After a long silence, the first packets only move ``vp`` a little, so a short burst does not reach the next layer.
-     - See the axon's design notes.
-     - burst run of the axon bench.
+     - After a long silence, the first packets only move ``vp`` a little, so a short burst does not reach the next layer. At tt, ten spikes after 40 ms of silence deliver 0.33 fC to dendrite A in 140 us, 1% of the g(W) rule.
+     - Open. The suggested clamp of ``vp`` to a replica level needs a reference into the axon, which its ports do not carry yet.
+     - axon_alone bench (``burst_pct``), the row ``burst`` of the project's own configuration.

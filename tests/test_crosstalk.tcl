@@ -61,3 +61,31 @@ expect_error unsettled_after {crosstalk::figures $times $slow_values $edges $ste
 # Too few spikes, or a record that stops too soon, must fail
 expect_error too_few_spikes {crosstalk::figures $times $values [lrange $edges 0 10] $step $stop}
 expect_error short_record {crosstalk::figures $times $values [measure::between $edges 0 3.0e-3] $step 3.0e-3}
+
+# Add the charge that a firing load moves through the meter: +2 fC and -1 fC spikes every 80 us
+proc with_load {times values period} {
+    set loaded {}
+    foreach t $times value $values {
+        set phase [expr {fmod($t, $period)}]
+        if {$phase < 1e-6} {
+            set value [expr {$value - 1e-9}]
+        } elseif {$phase < 3e-6} {
+            set value [expr {$value + 1e-9}]
+        }
+        lappend loaded $value
+    }
+    set load_edges {}
+    for {set k 1} {$k * $period < [lindex $times end]} {incr k} {
+        lappend load_edges [expr {$k * $period}]
+    }
+    return [list $loaded $load_edges]
+}
+
+lassign [synthetic 1.03 0.3] times values edges step stop
+lassign [with_load $times $values 80e-6] loaded load_edges
+expect_error load_unbounded_unsettled {crosstalk::figures $times $loaded $edges $step $stop}
+set result [crosstalk::figures $times $loaded $edges $step $stop $load_edges]
+# The load's charge is not scaled by the step, so the shift is 3 pA on 112.5 pA; the windows
+# no longer hold whole neuron periods, so the ripple adds up to 0.3 points.
+check load_bounded_shift {abs([dict get $result shift_pct] - 2.667) < 0.3} [dict get $result shift_pct]
+check load_bounded_before {near([dict get $result before_pa], 112.5, 0.01)} [dict get $result before_pa]

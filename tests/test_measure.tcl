@@ -60,3 +60,12 @@ expect_error table_no_header {measure::read_table $headless}
 expect_error figure_nan {measure::figure x nan}
 expect_error figure_text {measure::figure x none}
 check figure_prints {[catch {measure::figure x 1.5}] == 0} ""
+
+# Windows widen to whole load periods, or narrow at the end of the record
+set edges {10 20 30 40 50 60 70 80 90 100}
+check load_periods_widened {[measure::whole_load_periods $edges {5 35 65 95 125}] eq {5 35 65 95 125}} [measure::whole_load_periods $edges {5 35 65 95 125}]
+check load_periods_record_end {[measure::whole_load_periods $edges {5 35 65 95}] eq {5 35 65 95}} [measure::whole_load_periods $edges {5 35 65 95}]
+check load_periods_narrowed {[measure::whole_load_periods $edges {15 45 75}] eq {15 45 75}} [measure::whole_load_periods $edges {15 45 75}]
+check load_periods_too_few {[measure::whole_load_periods $edges {45 75}] eq $edges} [measure::whole_load_periods $edges {45 75}]
+check load_periods_none {[measure::whole_load_periods $edges {}] eq $edges} ""
+check load_periods_bounded {[measure::whole_load_periods $edges {5 35 65 95 125} 0 110] eq {5 35 65 95}} [measure::whole_load_periods $edges {5 35 65 95 125} 0 110]

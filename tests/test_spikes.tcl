@@ -55,4 +55,4 @@ for {set k 0} {$k <= 20} {incr k} {
 }
 check halves_rising {near([measure::halves_pct $times $rising $edges], 5.0, 0.01)} [measure::halves_pct $times $rising $edges]
 check halves_falling {near([measure::halves_pct $times $falling $edges], -4.7619, 0.01)} [measure::halves_pct $times $falling $edges]
-expect_error halves_too_short {measure::halves_pct $times $rising [lrange $edges 0 2]}
+expect_error halves_too_short {measure::halves_pct $times $rising [lrange $edges 0 1]}

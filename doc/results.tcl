@@ -1,0 +1,132 @@
+#!/usr/bin/env tclsh
+# Results table of the README
+
+# Usage: tclsh doc/results.tcl RUN_FOLDER RUN_NAME
+# RUN_FOLDER is a signoff run's folder (build/signoff/neuron), RUN_NAME names that run in the README.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+# Read the rows of a configuration and its included files
+proc read_rows {path rowsVar} {
+    upvar 1 $rowsVar rows
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set in_spec 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^include\s*=\s*"([^"]+)"} $line -> included]} {
+            read_rows [file join $::root $included] rows
+        } elseif {$line eq {[[spec]]}} {
+            set in_spec 1
+            lappend rows [dict create]
+        } elseif {[string match {\[*} $line]} {
+            set in_spec 0
+        } elseif {$in_spec && [regexp {^(name|figure|unit|min|max|stretch)\s*=\s*"?([^"]*)"?} $line -> key value]} {
+            lset rows end [dict merge [lindex $rows end] [dict create $key $value]]
+        }
+    }
+}
+
+# Read the figures of a run, one per row and corner
+proc read_values {path} {
+    if {![file exists $path]} {
+        error "no values file at $path"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "unexpected header in $path"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] row where value unit netlist
+        dict lappend values $row [list $where $value $netlist]
+    }
+    return $values
+}
+
+proc limit_text {row} {
+    set unit [expr {[dict exists $row unit] ? " [dict get $row unit]" : ""}]
+    set parts {}
+    if {[dict exists $row min]} {
+        lappend parts "at least [dict get $row min]$unit"
+    }
+    if {[dict exists $row max]} {
+        lappend parts "at most [dict get $row max]$unit"
+    }
+    set text [join $parts ", "]
+    if {[dict exists $row stretch]} {
+        append text " (stretch)"
+    }
+    return $text
+}
+
+# Summarise one corner's values: one figure, or the spread of mismatch samples
+proc corner_text {entries corner} {
+    set found {}
+    foreach entry $entries {
+        lassign $entry where value netlist
+        if {$where eq $corner || [string match "$corner/*" $where]} {
+            lappend found $value
+        }
+    }
+    if {[llength $found] == 0} {
+        return "not run"
+    }
+    if {[llength $found] == 1} {
+        return [format %.4g [lindex $found 0]]
+    }
+    set sorted [lsort -real $found]
+    return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $found] samples)"
+}
+
+if {$argc != 2} {
+    puts stderr "usage: tclsh doc/results.tcl RUN_FOLDER RUN_NAME"
+    exit 2
+}
+lassign $argv run_folder run_name
+
+set rows {}
+read_rows [file join $root signoff neuron.toml] rows
+set values [read_values [file join $run_folder spec values.csv]]
+
+# Build the table
+set table {}
+lappend table "| Row | Limit | tt | slow | fast | Netlist |"
+lappend table "|---|---|---|---|---|---|"
+foreach row $rows {
+    if {![dict exists $row name]} {
+        continue
+    }
+    set name [dict get $row name]
+    if {![dict exists $values $name]} {
+        lappend table "| $name | [limit_text $row] | not run | not run | not run | |"
+        continue
+    }
+    set entries [dict get $values $name]
+    set netlists [lsort -unique [lmap entry $entries {lindex $entry 2}]]
+    set cells [lmap corner {tt slow fast} {corner_text $entries $corner}]
+    lappend table "| $name | [limit_text $row] | [join $cells { | }] | [join $netlists {, }] |"
+}
+
+# Replace the table between the markers of the README
+set readme [file join $root README.md]
+set channel [open $readme]
+set text [read $channel]
+close $channel
+set begin "<!-- results: written by doc/results.tcl -->"
+set end "<!-- end of results -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    puts stderr "README.md has no results markers"
+    exit 1
+}
+set body "$begin\nFigures from $run_name. A row's figure is its value at that corner; a row that holds at fewer corners shows \"not run\" at the others. \"schematic\" means the leaves were simulated as written in cells/, with their estimated wire loads, and \"configured\" means a command bench (Icarus or the OpenROAD flow).\n\n[join $table \n]\n"
+set text "[string range $text 0 [expr {$first - 1}]]$body[string range $text $last end]"
+set channel [open $readme w]
+puts -nonewline $channel $text
+close $channel
+puts "results: wrote [expr {[llength $table] - 2}] rows into README.md"

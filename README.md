@@ -16,7 +16,50 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by doc/results.tcl -->
+Figures from a test. A row's figure is its value at that corner; a row that holds at fewer corners shows "not run" at the others. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
+
+| Row | Limit | tt | slow | fast | Netlist |
+|---|---|---|---|---|---|
+| fires | at least 1 | not run | not run | not run | |
+| count | at most 1 | not run | not run | not run | |
+| energy | at most 40 fJ | not run | not run | not run | |
+| energy_typical | at most 15 fJ (stretch) | not run | not run | not run | |
+| function_typical | at least 1 | not run | not run | not run | |
+| function | at least 1 | not run | not run | not run | |
+| quiet | at most 0 | not run | not run | not run | |
+| startup | at most 10 % | not run | not run | not run | |
+| threshold_monotonic | at least 1 | not run | not run | not run | |
+| threshold_ratio | at least 3 | not run | not run | not run | |
+| weight_sigma | at most 0.04 | not run | not run | not run | |
+| weight_inl | at most 0.5 LSB | not run | not run | not run | |
+| leakage_fast | at most 2 % (stretch) | not run | not run | not run | |
+| crosstalk | at most 5 % | not run | not run | not run | |
+| power | at most 40 nW | not run | not run | not run | |
+| model | at most 10 % | not run | not run | not run | |
+| logic_failures | at most 0 | 0 | not run | not run | configured |
+| logic_checks | at least 1 | 285 | not run | not run | configured |
+| logic_reset | at most 0 | 0 | not run | not run | configured |
+| flow_violations | at most 0 | not run | not run | not run | |
+| flow_derate | at least 5 % | not run | not run | not run | |
+| flow_setup_slow | at least 0 ns | not run | not run | not run | |
+| flow_hold_slow | at least 0 ns | not run | not run | not run | |
+| flow_setup_fast | at least 0 ns | not run | not run | not run | |
+| flow_hold_fast | at least 0 ns | not run | not run | not run | |
+| slow_ramp | at least 1 | not run | not run | not run | |
+| burst | at least 50 | not run | not run | not run | |
+| level_shifter_edge | at most 2.5 ns | not run | not run | not run | |
+<!-- end of results -->
+
+## Design
+
+The soma holds the membrane charge on a MIM capacitor. An inverter senses the membrane and a long PMOS feeds back from VDDN, so the membrane snaps to VDDN once it passes the inverter's trip point. The discharge transistor MN_K then ends the spike. Its gate node `vk` rests at the gate voltage of a diode-connected replica of one MN_K unit, which carries the 40 pA reference from `ibias`, so at code k the bank sinks (k+1) times the reference. During a spike a long PMOS charges C_K from the spike output, which turns MN_K fully on. This DC path ends the spike even when the supply ramps slowly, where a coupling capacitor alone would leave the soma latched high.
+
+The axon buffers the spike and draws a charge packet out of `vp`, the gate of the diode-connected mirror M3 (four units). The packet comes from a 5 fF MIM capacitor that is reset to vss, joined to `vp` and then pumped down by VDDN, so `vp` may go below vss where M3 needs the whole supply. M3 restores `vp` with the mirror time constant, and each dendrite unit on `vp` copies the M3 current into its load. Units are 0.2/20 um lv PMOS, each its own instance, placed common-centroid with dummies. Every path that can leak out of `vp` or into `test_o` is a T-switch whose middle node is held at VDDN while it is off, so its leakage flows into `vp` rather than out of it.
+
+The level shifter pulls its internal node down directly with the spike and resets it with a mirror of the `spike_b` current that is cut once the node is back high, so it draws only leakage in either state. The counter synchronises a toggle of the spike to the 2 MHz bench clock and counts the toggles inside the synchronised window. Its read-out sequence is in `rtl/spike_counter.md`.
+
+Design failures met on the way, each with its cause and fix, are in `doc/notes/`. The review of the plan, with the bench or test that covers each case, is in `doc/design_review.rst`.
 
 ## Using it
 
