@@ -8,7 +8,9 @@
 
 * sample the VDDL lines at half the supply
 .model counter_in adc_bridge(in_low={0.5*vddl-0.001} in_high={0.5*vddl+0.001} rise_delay=1n fall_delay=1n)
-.model counter_out dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=1n t_fall=1n)
+* A 10 ns edge keeps the analog steps around each sdo event from being rejected; with 1 ns
+* edges a rejected step sent Icarus back in time (time reversal) during the shift-out.
+.model counter_out dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=10n t_fall=10n)
 
 * Filter every line through an inertial buffer. Without it, a bridge event from
 * a rejected analog step reached Icarus as a 20 ps pulse and toggled the spike

@@ -66,6 +66,10 @@ cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 spike_counter
 csdo sdo 0 5f
 
+* The routed counter adds 131 cells as transistors, and at the project's 1 fA tolerance the
+* bench runs over 45 min. Its figure is a VDDL current near 20 nA, so 10 fA is ample.
+.option abstol=1e-14 chgtol=1e-16
+
 .control
 set num_threads=1
 set wr_singlescale

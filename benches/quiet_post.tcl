@@ -49,6 +49,6 @@ measure::run {
     # Static current from VDDN over the last 200 us
     set supply [lmap value [measure::column $table i(vvddn)] {expr {-$value}}]
     measure::figure static_pa [expr {[measure::mean $time $supply [expr {$stop - 200e-6}] $stop] * 1e12}]
-    set input [lmap value [measure::column $table i(vmeter_in)] {expr {-$value}}]
+    set input [measure::column $table i(vmeter_in)]
     measure::figure iin_na [expr {[measure::mean $time $input [expr {$stop - 200e-6}] $stop] * 1e9}]
 }

@@ -12,10 +12,15 @@ proc spikes::energy {times supply edges volts} {
     set charge [measure::integral $times $supply [lindex $edges 0] [lindex $edges end]]
     set energy [expr {$volts * $charge / $periods}]
 
-    # Take the static current from the last fifth of each period, an upper bound
+    # Take the static current from the quietest fifth of each period, an upper bound
     set quiet {}
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
-        lappend quiet [measure::mean $times $supply [expr {$stop - 0.2 * ($stop - $start)}] $stop]
+        set fifth [expr {($stop - $start) / 5.0}]
+        set means {}
+        for {set k 0} {$k < 5} {incr k} {
+            lappend means [measure::mean $times $supply [expr {$start + $k * $fifth}] [expr {$start + ($k + 1) * $fifth}]]
+        }
+        lappend quiet [tcl::mathfunc::min {*}$means]
     }
     set static [expr {[tcl::mathop::+ {*}$quiet] / [llength $quiet]}]
     set static_energy [expr {$volts * $static * $period}]

@@ -45,7 +45,7 @@ measure::run {
     measure::figure count_error [expr {abs($count - $spikes)}]
 
     # Measure the mean input current
-    set input [lmap value [measure::column $table i(vmeter_in)] {expr {-$value}}]
+    set input [measure::column $table i(vmeter_in)]
     measure::figure iin_na [expr {[measure::mean $time $input $open $close] * 1e9}]
 
     if {$spikes < 3} {

@@ -1,6 +1,8 @@
 // Spike rate counter
 
-`timescale 1ns / 1ps
+// Precision of 10 ns: d_cosim reports a time reversal when ngspice rejects a step
+// longer than one tick, and the counter has no delays of its own.
+`timescale 10ns / 10ns
 
 module spike_counter (
     input  logic clk,

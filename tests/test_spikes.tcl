@@ -56,3 +56,24 @@ for {set k 0} {$k <= 20} {incr k} {
 check halves_rising {near([measure::halves_pct $times $rising $edges], 5.0, 0.01)} [measure::halves_pct $times $rising $edges]
 check halves_falling {near([measure::halves_pct $times $falling $edges], -4.7619, 0.01)} [measure::halves_pct $times $falling $edges]
 expect_error halves_too_short {measure::halves_pct $times $rising [lrange $edges 0 1]}
+
+# A supply that rises before each edge must not inflate the static part
+proc ramped_wave {period count} {
+    set times {}
+    set values {}
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {
+        set base [expr {$k * $period}]
+        lappend edges $base
+        lappend times $base [expr {$base + 1e-9}] [expr {$base + 10e-6}] [expr {$base + 10.001e-6}] \
+            [expr {$base + 0.8 * $period}] [expr {$base + $period - 2e-9}]
+        lappend values 20e-12 1.02e-9 1.02e-9 20e-12 20e-12 220e-12
+    }
+    lappend times [expr {$count * $period}]
+    lappend values 20e-12
+    return [list $times $values $edges]
+}
+lassign [ramped_wave 50e-6 10] times values edges
+set result [spikes::energy $times $values [lrange $edges 0 end] 0.3]
+check static_ignores_ramp {near([dict get $result static_pa], 20.0, 0.01)} [dict get $result static_pa]
+check dynamic_positive {[dict get $result energy_dynamic_fj] > 0} [dict get $result energy_dynamic_fj]

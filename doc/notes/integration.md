@@ -13,3 +13,15 @@ Every simulation therefore uses `reltol=1e-4 method=gear abstol=1e-15 chgtol=1e-
 ## Inputs must start after the threshold reference settles
 
 `vk` needs about 25 us after power-up to reach the replica level. A bench input that starts with the supplies lets the soma fire once at power-up. Every bench starts its input at 100 us.
+
+## Dendrite A reads unsettled because its load fires
+
+The first full run voided the crosstalk bench at tt: the halves of the settled window differed by 6.5%, although A's mean over blocks of ten neuron periods stayed within 1% from 0.8 ms to the end. The next-stage soma on `den_a` fires about every 80 us at tt, and each of its spikes moves about 1 fC through the meter in the 10 us around it, which A pays back over the rest of the load's period. A window of 20 neuron periods holds only four or five load periods, so a half with one load spike more reads several percent high.
+
+Each window of the spikes and crosstalk benches is therefore widened to whole periods of the load where the load fires at least twice in it, moving each end out to the nearest load spike (in, where the record or the code step lies in the way). Where the load does not fire, as at fast, the window keeps whole periods of the neuron. `tests/test_crosstalk.tcl` holds a case with a load that moves charge every 80 us, which fails the settled check without the load's edges and gives the right shift with them.
+
+## The co-simulated counter voids the spikes bench with a time reversal
+
+The second full run voided the spikes bench at tt: the ngspice log held two lines "Error: time reversal (2.006108161 ms -> 2.006106801 ms) in Icarus Shim VPI", at the clock edge of the shift-out where `sdo` first changes. When ngspice rejects an analog step after the co-simulated counter has run to its end, Icarus is already ahead of the new target time, and the shim reports an error once it is ahead by more than one tick of the simulation precision. With `timescale 1ns/1ps` a tick was 1 ps, against a rejected step of 1.4 ns. A 10 ns edge on the bridge into `sdo` did not change the instant or the error.
+
+The counter has no delays of its own, so its precision only sets how finely Icarus follows ngspice. `rtl/spike_counter.sv` now has `timescale 10ns/10ns`, and a rejected step shorter than 10 ns passes without the error. The count is unchanged (28 spikes, count 28, in the voided run's own record).
