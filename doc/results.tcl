@@ -63,23 +63,62 @@ proc limit_text {row} {
     return $text
 }
 
+# Read the figures that a run's benches printed, where the run left no values file
+proc read_logs {run_folder rows} {
+    set values [dict create]
+    foreach row $rows {
+        if {![dict exists $row figure] || ![regexp {^([^.]+)\.(.+)$} [dict get $row figure] -> bench figure]} {
+            continue
+        }
+        foreach dir [lsort [glob -nocomplain -type d [file join $run_folder spec $bench *]]] {
+            set found {}
+            foreach log {run.log command.log post.log} {
+                set path [file join $dir $log]
+                if {![file exists $path]} {
+                    continue
+                }
+                set channel [open $path]
+                foreach line [split [read $channel] "\n"] {
+                    if {[regexp "^\\s*$figure\\s*=\\s*(\\S+)\\s*\$" $line -> value] && [string is double -strict $value]} {
+                        set found $value
+                    }
+                }
+                close $channel
+            }
+            if {$found ne {}} {
+                set netlist [expr {[file exists [file join $dir command.log]] ? "configured" : "schematic"}]
+                dict lappend values [dict get $row name] [list [file tail $dir] $found $netlist]
+            }
+        }
+    }
+    return $values
+}
+
 # Summarise one corner's values: one figure, or the spread of mismatch samples
 proc corner_text {entries corner} {
     set found {}
+    set samples {}
     foreach entry $entries {
         lassign $entry where value netlist
-        if {$where eq $corner || [string match "$corner/*" $where]} {
+        if {[string match "${corner}_sample_*" $where] || [string match "$corner/*" $where]} {
+            lappend samples $value
+        } elseif {$where eq $corner} {
             lappend found $value
         }
     }
+    if {[llength $samples] > 1} {
+        set mean [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+        set square 0.0
+        foreach value $samples {
+            set square [expr {$square + ($value - $mean) ** 2}]
+        }
+        set sigma [expr {sqrt($square / ([llength $samples] - 1))}]
+        return "sigma/mean [format %.4g [expr {$sigma / $mean}]] of [llength $samples] samples"
+    }
     if {[llength $found] == 0} {
-        return "not run"
+        return "no value"
     }
-    if {[llength $found] == 1} {
-        return [format %.4g [lindex $found 0]]
-    }
-    set sorted [lsort -real $found]
-    return "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]] ([llength $found] samples)"
+    return [format %.4g [lindex $found end]]
 }
 
 if {$argc != 2} {
@@ -90,7 +129,11 @@ lassign $argv run_folder run_name
 
 set rows {}
 read_rows [file join $root signoff neuron.toml] rows
-set values [read_values [file join $run_folder spec values.csv]]
+if {[file exists [file join $run_folder spec values.csv]]} {
+    set values [read_values [file join $run_folder spec values.csv]]
+} else {
+    set values [read_logs $run_folder $rows]
+}
 
 # Build the table
 set table {}
@@ -102,7 +145,7 @@ foreach row $rows {
     }
     set name [dict get $row name]
     if {![dict exists $values $name]} {
-        lappend table "| $name | [limit_text $row] | not run | not run | not run | |"
+        lappend table "| $name | [limit_text $row] | no value | no value | no value | |"
         continue
     }
     set entries [dict get $values $name]
@@ -124,7 +167,7 @@ if {$first < 0 || $last < $first} {
     puts stderr "README.md has no results markers"
     exit 1
 }
-set body "$begin\nFigures from $run_name. A row's figure is its value at that corner; a row that holds at fewer corners shows \"not run\" at the others. \"schematic\" means the leaves were simulated as written in cells/, with their estimated wire loads, and \"configured\" means a command bench (Icarus or the OpenROAD flow).\n\n[join $table \n]\n"
+set body "$begin\nFigures from $run_name. A row's figure is its value at that corner; \"no value\" means the run printed none there. A figure is what the bench printed, read from its logs, and where signoff voided a run its pending row says so. Rows that hold at fewer corners show the other corners' figures as records. \"schematic\" means the leaves were simulated as written in cells/, with their estimated wire loads, and \"configured\" means a command bench (Icarus or the OpenROAD flow).\n\n[join $table \n]\n"
 set text "[string range $text 0 [expr {$first - 1}]]$body[string range $text $last end]"
 set channel [open $readme w]
 puts -nonewline $channel $text
