@@ -41,7 +41,7 @@ Before any design work, four reviews with no part in the plan read the specifica
      - high
      - The stock platform fills with decap cells, whose leakage with the counter's breaks the 40 nW power row.
      - FILL_CELLS set to fill cells alone, and the power bench simulates the routed netlist as transistors once the flow exists.
-     - flow bench (``decap_cells``, ``leakage_nw`` of the routed netlist, printed); power bench at tt on the routed netlist as transistors.
+     - flow bench (``decap_cells``, ``leakage_nw`` of the routed netlist, printed); power bench at tt on the routed netlist as transistors, run outside CI by ``make power`` (its row is pending).
    * - DR7
      - medium
      - A slow level-shifter edge into a VDDL gate burns far more than the power budget.

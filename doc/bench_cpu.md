@@ -18,4 +18,4 @@ Each bench run is one ngspice thread, so its wall time in a full `signoff run si
 
 The whole-neuron benches run four to five times over the plan's budget at tt. The tight current and charge tolerances cause it (`doc/notes/integration.md`): at the defaults the whole neuron stops with "timestep too small" at a spike onset. Slow and fast run faster because the neuron fires less or not at all there.
 
-The clean-clone run of `.ci/run` started at 23:50 and had finished every bench but power by 00:16, 26 min on 8 cores. Power then ran alone for over 60 min of CPU without finishing. The routed counter adds 131 cells as transistors, and every step must converge to the project's tolerances at all of their nodes. So the power bench runs outside CI (`make power`), its row stands in `signoff/pending`, and CI's wall time is set by the crosstalk bench at tt, about 25 min.
+The clean-clone run of `.ci/run` started at 23:50 and had finished every bench but power by 00:16, 26 min on 8 cores. Power then ran alone for over 60 min of CPU without finishing. The routed counter adds 131 cells as transistors to every step of the whole neuron. So the power bench runs outside CI (`make power`), its row stands in `signoff/pending`, and CI's wall time is set by the crosstalk bench at tt, about 25 min.
