@@ -18,7 +18,7 @@ Every simulation therefore uses `reltol=1e-4 method=gear abstol=1e-15 chgtol=1e-
 
 The first full run voided the crosstalk bench at tt: the halves of the settled window differed by 6.5%, although A's mean over blocks of ten neuron periods stayed within 1% from 0.8 ms to the end. The next-stage soma on `den_a` fires about every 80 us at tt, and each of its spikes moves about 1 fC through the meter in the 10 us around it, which A pays back over the rest of the load's period. A window of 20 neuron periods holds only four or five load periods, so a half with one load spike more reads several percent high.
 
-Each window of the spikes and crosstalk benches is therefore widened to whole periods of the load where the load fires at least twice in it, moving each end out to the nearest load spike (in, where the record or the code step lies in the way). Where the load does not fire, as at fast, the window keeps whole periods of the neuron. `tests/test_crosstalk.tcl` holds a case with a load that moves charge every 80 us, which fails the settled check without the load's edges and gives the right shift with them.
+Each window of the spikes and crosstalk benches is therefore widened to whole periods of the load where the load fires at least three times in it, moving each end out to the nearest load spike (in, where the record or the code step lies in the way). Where the load does not fire, as at fast, the window keeps whole periods of the neuron. `tests/test_crosstalk.tcl` holds a case with a load that moves charge every 80 us, which fails the settled check without the load's edges and gives the right shift with them.
 
 ## The co-simulated counter voids the spikes bench with a time reversal
 
