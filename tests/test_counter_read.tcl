@@ -19,11 +19,11 @@ proc report {name ok {why ""}} {
 
 # Read a case file and return the count, or the error message
 proc read_case {file} {
-    set table [counter_read::load [file join $::cases $file]]
-    set times [counter_read::column $table time]
-    set supply [lindex [counter_read::column $table v(vddl)] 0]
-    return [counter_read::count $times [counter_read::column $table v(clk)] \
-        [counter_read::column $table v(shift)] [counter_read::column $table v(sdo)] $supply]
+    set table [measure::read_table [file join $::cases $file]]
+    set times [measure::column $table time]
+    set supply [lindex [measure::column $table v(vddl)] 0]
+    return [counter_read::count $times [measure::column $table v(clk)] \
+        [measure::column $table v(shift)] [measure::column $table v(sdo)] $supply]
 }
 
 # Expect a count
@@ -57,16 +57,16 @@ expect_count all_ones counter_4095.data 4095
 expect_error missing_file {read_case counter_absent.data}
 expect_error missing_sdo_column {read_case counter_no_sdo.data}
 expect_error field_not_a_number {read_case counter_bad_field.data}
-expect_error field_nan {counter_read::load [file join $cases counter_nan.data]}
+expect_error field_nan {measure::read_table [file join $cases counter_nan.data]}
 expect_error eleven_shift_edges {read_case counter_short_shift.data}
 expect_error sdo_between_levels {read_case counter_garbled.data}
 expect_error unequal_vectors {counter_read::count {0 1 2} {0 1.2 0} {0 0} {0 0 0} 1.2}
 expect_error empty_vectors {counter_read::count {} {} {} {} 1.2}
 
 # Pulses: five full pulses, a runt below the level and edges outside the span
-set table [counter_read::load [file join $cases pulses_five.data]]
-set times [counter_read::column $table time]
-set spike [counter_read::column $table v(spike)]
+set table [measure::read_table [file join $cases pulses_five.data]]
+set times [measure::column $table time]
+set spike [measure::column $table v(spike)]
 set seen [counter_read::pulses $times $spike 0.15 0 20e-6]
 report pulses_five [expr {$seen == 5}] "counted $seen, expected 5"
 set seen [counter_read::pulses $times $spike 0.15 2e-6 8e-6]

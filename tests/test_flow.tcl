@@ -2,6 +2,7 @@
 # Known-answer tests of the flow figures
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here testlib.tcl]
 source [file join $here .. flow run.tcl]
 set cases [file join $here cases]
 
@@ -16,14 +17,6 @@ proc expect_value {name script expected {tolerance 1e-9}} {
         puts "FAIL $name: got $value, expected $expected"
     } else {
         puts "PASS $name"
-    }
-}
-
-proc expect_error {name script} {
-    if {[catch {uplevel 1 $script} message]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name: no error, returned '$message'"
     }
 }
 

@@ -1,26 +1,15 @@
 #!/usr/bin/env tclsh
 # Spike count after the supply ramp
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] testlib.tcl]
+set root $project_root
 set post [file join $root benches soma_ramp_post.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
-proc run_post {path} {
-    global post
-    set code [catch {exec tclsh $post $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $code $figures $output]
-}
-
 proc known_case {name file expected} {
     global cases failures
-    lassign [run_post [file join $cases $file]] code figures output
+    lassign [run_post $::post [file join $cases $file]] code figures output
     if {$code != 0} {
         incr failures
         puts "FAIL $name: post failed: $output"
@@ -38,7 +27,7 @@ proc known_case {name file expected} {
 
 proc failing_case {name file} {
     global cases failures
-    lassign [run_post [file join $cases $file]] code figures output
+    lassign [run_post $::post [file join $cases $file]] code figures output
     if {$code == 0 || [dict size $figures] > 0} {
         incr failures
         puts "FAIL $name: post accepted a bad waveform"

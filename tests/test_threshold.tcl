@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # Threshold search and figures
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] testlib.tcl]
+set root $project_root
 set post [file join $root benches threshold_post.tcl]
 set cases [file join $root tests cases]
 set failures 0
@@ -13,18 +14,6 @@ proc failed {name why} {
     puts "FAIL $name: $why"
 }
 
-# Run the post script, return {exit-code figures-dict}
-proc run_post {path} {
-    global post
-    set code [catch {exec tclsh $post $path 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return [list $code $figures $output]
-}
 
 proc expect_figure {name figures figure expected tolerance} {
     if {![dict exists $figures $figure]} {
@@ -42,7 +31,7 @@ proc expect_figure {name figures figure expected tolerance} {
 # Check a record whose figures are known
 proc known_case {name file expected} {
     global cases
-    lassign [run_post [file join $cases $file]] code figures output
+    lassign [run_post $::post [file join $cases $file]] code figures output
     if {$code != 0} {
         failed $name "post failed: $output"
         return
@@ -57,7 +46,7 @@ proc known_case {name file expected} {
 # Check that a record makes the post script fail
 proc failing_case {name file} {
     global cases
-    lassign [run_post [file join $cases $file]] code figures output
+    lassign [run_post $::post [file join $cases $file]] code figures output
     if {$code == 0} {
         failed $name "post accepted a bad record and printed: [string map {\n { }} $output]"
     } elseif {[dict size $figures] > 0} {
@@ -106,7 +95,7 @@ if {![regexp {(?s)\n(\.control\n.*\.endc\n)} $bench -> control]} {
     if {$code != 0 || ![file exists [file join $work threshold.txt]]} {
         failed synthetic_search "ngspice did not write a record ($message), see $work/deck.log"
     } else {
-        lassign [run_post [file join $work threshold.txt]] code figures output
+        lassign [run_post $::post [file join $work threshold.txt]] code figures output
         if {$code != 0} {
             failed synthetic_search "post failed: $output"
         } else {

@@ -46,3 +46,15 @@ proc scratch_dir {name} {
     file mkdir $dir
     return $dir
 }
+
+# Run a post script on one record, return {exit-code figures output}
+proc run_post {post path} {
+    set code [catch {exec tclsh $post $path 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $code $figures $output]
+}
