@@ -1,22 +1,23 @@
-tsuru-dendrite level shifter alone, axon-like drive, counter-input load
+tsuru-dendrite level shifter driven by the axon, counter-input load
 .include cells/level_shifter.spice
+.include cells/axon.spice
 
 * supplies ramp from 0 V, logic first
 vvddl vddl 0 pwl(0 0 10u {vddl})
 vvddn vddn 0 pwl(0 0 20u 0 30u {vdd})
 vload vload 0 pwl(0 0 10u {vddl})
 
-* inverted spike pulses at VDDN, 3 us wide, at 100 us and 120 us
+* inverted soma pulses at VDDN, 3 us wide, at 100 us and 120 us
 vpulse_b pulse_b 0 pwl(0 0 20u 0 30u {vdd} 100u {vdd} 100.02u 0 103u 0 103.02u {vdd}
 + 120u {vdd} 120.02u 0 123u 0 123.02u {vdd})
 
-* axon-like output stages (its PMOS, a long NMOS), spike_b one stage after spike
-xdrv_bp spike pulse_b vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xdrv_bn spike pulse_b 0 0 sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xdrv_cp spike_b spike vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-xdrv_cn spike_b spike 0 0 sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
-cwire_spike spike 0 1f
-cwire_spike_b spike_b 0 1f
+* soma-like output inverter driving the axon, which drives the level shifter
+xdrv_p soma_out pulse_b vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xdrv_n soma_out pulse_b 0 0 sg13_lv_nmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+vhold hold_src 0 0
+rhold hold_src hold 1k
+chold hold 0 10f
+xaxon soma_out spike spike_b vp hold vddn 0 axon
 
 xdut spike spike_b spike_l vddl 0 level_shifter
 

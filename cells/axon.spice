@@ -11,10 +11,18 @@ xp_in n1 in vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xn_in_top n1 in n1_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xn_in_bottom n1_stack in vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
-* spike and spike_b drivers, each loaded by a level-shifter input
+* spike driver, loaded by a level-shifter input
 xp_spike spike n1 vddn vddn sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.3u pd=1.3u
 xn_spike spike n1 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-xp_spike_b spike_b spike vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+
+* spike_b = nor(in, spike)
+* spike_b must fall before spike rises and rise after it falls, because the level
+* shifter's reset mirror fights its set device while both are high. An inverter of
+* spike left them overlapping for about 0.2 us at tt, and the level shifter rang there.
+xp_spike_b_in spike_b_top in vddn vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xp_spike_b spike_b spike spike_b_top vddn sg13_lv_pmos w=0.3u l=0.5u as=0.1p ad=0.1p ps=1.3u pd=1.3u
+xn_spike_b_in_top spike_b in spike_b_in_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xn_spike_b_in_bottom spike_b_in_stack in vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xn_spike_b_top spike_b spike spike_b_stack vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xn_spike_b_bottom spike_b_stack spike vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 

@@ -2,27 +2,29 @@
 
 ## Level shifter
 
-The level shifter lifts the axon's spike (0.27 to 0.33 V) to the logic supply (1.08 to 1.32 V) for the counter's spike input. The spike pulls an internal node y down directly through one long-channel NMOS, so the rising output edge needs no mirror and meets no contention while spike_b still lags one axon stage behind. When the spike ends, spike_b drives a PMOS mirror of ratio 3 that pulls y back up. That mirror is enabled by a cut node that rises as y falls and drops again, at the pace of the spike_b current, once y is back high. Neither steady state draws more than leakage.
+The level shifter lifts the axon's spike (0.27 to 0.33 V) to the logic supply (1.08 to 1.32 V) for the counter's spike input. The spike pulls an internal node y down directly through one long-channel NMOS, so the rising output edge needs no mirror. When the spike ends, spike_b drives a PMOS mirror of ratio 3 that pulls y back up. That mirror is enabled by a cut node that rises as y falls and drops again, at the pace of the spike_b current, once y is back high. Neither steady state draws more than leakage.
+
+The two inputs must never be high together, because the reset mirror then fights the set device. The axon therefore makes spike_b as the NOR of its own input and spike, so spike_b falls one stage before spike rises and rises one stage after spike falls.
 
 At rest and through power-up, a mirror of the off current of an NMOS three times as wide as the input device holds y high. It tracks the input device's own leakage over every corner, so it wins over leakage and never over a spike. A three-inverter buffer follows. Its first inverter has a long PMOS to limit the crowbar current while y moves slowly, and its last stage drives the flop clock pin and its wire (about 10 fF) within the standard cells' 2.5 ns transition.
 
 ### Results
 
-Schematic, `level_shifter` bench, 3 us pulses through axon-like output stages, loaded by the clock inverter of sg13g2_dfrbp_1 and 5 fF of wire. The energy is taken over one 10 us period with the rest current subtracted.
+Schematic, `level_shifter` bench, 3 us pulses through a soma-like inverter into the axon, which drives the level shifter, loaded by the clock inverter of sg13g2_dfrbp_1 and 5 fF of wire. The energy is taken over one 10 us period with the rest current subtracted. The tt and fast columns are from `signoff sim signoff/neuron.toml level_shifter` on 2026-12-23 with the axon's NOR for spike_b, and the other column is from the earlier axon-like drivers.
 
 | Figure | tt | slow | fast | fast, VDDN 0.27 V |
 |---|---|---|---|---|
-| delay_us (limit 0.2 at tt, 0.45 worst) | 0.058 | no output | 0.0053 | 0.012 |
-| edge_ns (limit 2.5) | 0.2 | no output | 0.1 | 0.1 |
-| fall_ns | 0.4 | no output | 0.1 | 0.1 |
-| energy_fj (limit 60) | 55.6 | | 105 | 120 |
-| static_pa | 314 | 7.9 | 12760 | 12760 |
-| startup_pct, after VDDL is up (limit 10) | 0.0001 | 0.0001 | 0.0004 | 0.0004 |
-| startup_ramp_pct, during the VDDL ramp | 10.2 | 18.6 | 5.3 | 5.3 |
+| delay_us (limit 0.2 at tt, 0.45 worst) | 0.072 | no output | 0.0059 | 0.012 |
+| edge_ns (limit 2.5) | 0.2 | no output | 0.2 | 0.1 |
+| fall_ns | 0.2 | no output | 0.1 | 0.1 |
+| energy_fj (limit 60) | 61.0 | | 105 | 120 |
+| static_pa | 314 | | 12760 | 12760 |
+| startup_pct, after VDDL is up (limit 10) | 0.0001 | | 0.0004 | 0.0004 |
+| startup_ramp_pct, during the VDDL ramp | 10.2 | | 5.4 | 5.3 |
 
 At fast the energy exceeds 60 fJ because leakage flows for the whole 3 us spike: the keeper's full current and the reset mirror's copy of the spike_b device's off current together reach about 10 nA at ff and 70 C. During the VDDL ramp, below about 0.5 V, every device is off and the nodes divide capacitively, which gives the ramp peaks above. Once VDDL is up the spike line stays at microvolts.
 
-At slow the bench's axon-like output stage (PMOS 0.3/0.5 um, the axon's present spike driver) lifts the spike line to only 0.18 V within the 3 us pulse, so the output never switches and the bench fails. With 10 us pulses (a run outside the bench) the output switches 2.0 us after the input's midpoint, with a 1.7 ns edge and 78 fJ over a 20 us period. The delay there is set by the input ramp, because the input device still carries only about a nanoampere at the midpoint of a 0.27 V swing.
+At slow the bench's soma-like inverter lifts the axon's input by only about 0.1 V a microsecond at ss, 0 C and 0.27 V, so the spike line does not reach the set device's threshold within the 3 us pulse and the output never switches. A pulse of fixed width belongs to one corner, and the bench still has to be driven by a soma at slow. With the earlier drivers and 10 us pulses (a run outside the bench) the output switched 2.0 us after the input's midpoint, with a 1.7 ns edge and 78 fJ over a 20 us period.
 
 ## Spike counter
 
@@ -55,7 +57,8 @@ At slow the level shifter does not switch, as in its own bench.
 | A first level shifter (input current mirrored onto the output node, a PMOS gated by the output limiting the input branch) held its node at 0.87 V at tt and never switched at slow. | The limiter regulates the node to VDDL less two source-gate voltages, so the swing never completes and the next inverter conducts. | Replaced by a delayed cut of the input branch and a hold current from the cut switch's leakage. | trial deck, tt and slow |
 | The second version drew 274 fJ a spike at tt and lifted the spike line to 97% of VDDL during power-up. | spike_b lags spike by one axon stage, so the input mirror fought the reset device for 200 ns. At power-up both inputs are at 0 V, and coupling plus the keeper latched the output node high. | Inverted the structure: spike pulls the node down directly, the reset mirror is cut at rest, and a leakage-tracking mirror keeps the node high. | `level_shifter`, tt |
 | The third version drew 77 fJ a spike at tt. | Crowbar current in the first buffer inverter while its input moves slowly (21 fJ on the rising edge), and the reset mirror's diode current. | First inverter with a short NMOS and a long PMOS, reset mirror ratio 3, a minimum PMOS in the second inverter: 55.6 fJ. | `level_shifter`, tt |
-| At slow the level shifter does not switch within a 3 us pulse. | The axon-like output stage lifts the spike line too slowly at ss, 0 C and 0.27 V. | Open. | `level_shifter`, slow |
+| At slow the level shifter does not switch within a 3 us pulse. | The driver lifts the spike line too slowly at ss, 0 C and 0.27 V. | Open. | `level_shifter`, slow |
+| In the whole neuron at tt the level shifter rang at every spike's rising edge for about 0.2 us, with y between 0.7 and 1.1 V and 1 uA bursts from VDDL, 195 fJ a spike in all. The whole-neuron benches spent most of their time steps there. | spike_b was an inverter of spike, so both stayed high together until spike_b fell. Once y fell, cut enabled the reset mirror, which still had spike_b on its gate, and it pulled y back up, which dropped cut again. The bench's stronger axon-like drivers kept the overlap short enough to hide it. | The axon makes spike_b as NOR(in, spike), so the inputs never overlap, and the bench is driven through the axon itself: 61 fJ at tt in the bench, and the whole neuron at tt without the counter ran 0.4 ms in 45 s instead of 87 s. | power deck without the counter, tt; `level_shifter`, tt |
 | The co-simulated counter read 12 for 13 clean pulses at tt. | A bridge event from a rejected analog step reached Icarus as a 20 ps pulse on the spike line, so the toggle flop toggled twice. | An inertial 1 ns buffer on every line into the co-simulation. | `counter_demo`, tt |
 | The counter read X in the low bits in Icarus and in the co-simulation. | The flops reset on a falling edge of rst_n, and a line that starts low gives none, so the toggle flop stayed unknown. | The testbench asserts reset by an edge, the reset test starts rst_n unknown, and the co-simulated benches pulse reset once VDDL is up. | `spike_counter_tb`; `counter_demo`, tt |
 | The testbench's reference at first dropped a spike that rose in the same clock period as the window, and 12 checks failed on a correct design. | The reference cleared its queue at the window's rise. | The reference keeps spikes whose first clock edge is the window's. | `spike_counter_tb` |
