@@ -8,7 +8,7 @@ export PDK_ROOT
 export TMPDIR ?= /tmp
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools rtl sim test tests logic power clean
+.PHONY: all tools rtl sim test tests logic clean
 
 all: tools rtl
 
@@ -40,10 +40,6 @@ build/flow/spike_counter_routed.spice: rtl/spike_counter.sv flow/config.mk flow/
 # Run the main job: the whole neuron at typical
 sim: all
 	signoff sim signoff/neuron.toml spikes --corner tt
-
-# Run the power bench at typical, outside CI because it takes over an hour
-power: all
-	signoff sim benches/power.toml power --corner tt
 
 logic:
 	bash tb/run.sh

@@ -66,16 +66,17 @@ cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 spike_counter
 csdo sdo 0 5f
 
-* The routed counter adds 131 cells as transistors, and at the project's 1 fA tolerance the
-* bench runs over 45 min. Its figure is a VDDL current near 20 nA, so 10 fA is ample.
-.option abstol=1e-14 chgtol=1e-16
+* Loosen reltol for this bench alone, which runs at tt only. The routed counter as
+* transistors costs about 1.3 s of CPU a simulated microsecond while the neuron fires, and
+* 3e-4 gave the 1e-4 figures within 0.4% on this deck without the counter.
+.option reltol=3e-4
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
-tran 100n 1.8m 0 1u
+tran 100n 0.8m 0 1u
 wrdata power.data v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
 .endc
 .end

@@ -15,8 +15,8 @@ Before any design work, four reviews with no part in the plan read the specifica
    * - DR1
      - high
      - The gate node of the axon mirror (``vp``) starts near VDDN and settles with the mirror time constant, up to 2 ms at slow. A window opened right after power-up reads unsettled dendrites. A deck that starts ``vp`` low dumps charge into the loads instead.
-     - ``vp`` capacitance at most 0.25 pF, mean M3 current at least 40 pA, a 1.5 ms settle before every firing window, and a settled check (dendrite A's halves within 2%) that voids the run.
-     - spikes and crosstalk benches (``settle_pct``, run voided above 2%); planted fault on M2's gate, with the faults.
+     - ``vp`` capacitance at most 0.25 pF, mean M3 current at least 40 pA, a 1.5 ms settle before every firing window, and a settled check (dendrite A's halves within 2%) that voids the run. The power bench runs at tt alone, where the mirror time constant is under 0.1 ms, so it settles for 0.6 ms after the input starts and checks the halves of its VDDN power instead.
+     - spikes and crosstalk benches (``settle_pct``, run voided above 2%); power bench (``settle_pct`` of VDDN, run voided above 2%); planted fault on M2's gate, with the faults.
    * - DR2
      - high
      - The next-stage soma must reach its trip charge inside the window. Too small a packet at slow, or too high a threshold at fast, leaves it silent.
@@ -41,7 +41,7 @@ Before any design work, four reviews with no part in the plan read the specifica
      - high
      - The stock platform fills with decap cells, whose leakage with the counter's breaks the 40 nW power row.
      - FILL_CELLS set to fill cells alone, and the power bench simulates the routed netlist as transistors once the flow exists.
-     - flow bench (``decap_cells``, ``leakage_nw`` of the routed netlist, printed); power bench at tt on the routed netlist as transistors, run outside CI by ``make power`` (its row is pending).
+     - flow bench (``decap_cells``, ``leakage_nw`` of the routed netlist, printed); power bench at tt in CI, with the routed netlist as transistors (``total_nw``).
    * - DR7
      - medium
      - A slow level-shifter edge into a VDDL gate burns far more than the power budget.

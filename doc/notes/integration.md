@@ -25,3 +25,13 @@ Each window of the spikes and crosstalk benches is therefore widened to whole pe
 The second full run voided the spikes bench at tt: the ngspice log held two lines "Error: time reversal (2.006108161 ms -> 2.006106801 ms) in Icarus Shim VPI", at the clock edge of the shift-out where `sdo` first changes. When ngspice rejects an analog step after the co-simulated counter has run to its end, Icarus is already ahead of the new target time, and the shim reports an error once it is ahead by more than one tick of the simulation precision. With `timescale 1ns/1ps` a tick was 1 ps, against a rejected step of 1.4 ns. A 10 ns edge on the bridge into `sdo` did not change the instant or the error.
 
 The counter has no delays of its own, so its precision only sets how finely Icarus follows ngspice. `rtl/spike_counter.sv` now has `timescale 10ns/10ns`, and a rejected step shorter than 10 ns passes without the error. The count is unchanged (28 spikes, count 28, in the voided run's own record).
+
+## The level shifter rang at every spike and slowed every whole-neuron run
+
+A whole neuron at tt took 620 to 840 time steps a spike, and the power deck with the routed counter as transistors took over 60 min. Most of the steps fell in the 0.2 us after each spike's rising edge, where the level shifter's node y swung between 0.7 and 1.1 V about every 25 ns and VDDL drew 1 uA bursts (195 fJ a spike). The axon's spike_b was an inverter of spike, so both inputs of the level shifter were high until spike_b fell, and the reset mirror fought the set device (the level-shifter notes give the loop). The axon now makes spike_b as the NOR of its input and spike. The whole neuron at tt without the counter then ran 0.4 ms in 45 s instead of 87 s, and the spikes bench at tt took 12.9 min in `signoff sim`, against 20.3 min in the earlier CI run.
+
+## The power bench fits CI only at a short settle
+
+The power bench simulates the routed counter as 131 standard cells, 1254 transistors, beside the neuron's few hundred. Every Newton iteration evaluates all of them, so an iteration costs 7.8 ms against 0.9 ms for the neuron alone, and each spike takes about 1000 time steps, 250 of them in the toggle flop's edges. A 1.8 ms run at tt would take about 40 min.
+
+The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck sets reltol to 3e-4 for itself. Without the counter that gave the figures of the 1e-4 run within 0.4% (total 4.239 against 4.226 nW), and it runs the bench in about 15 min. A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
