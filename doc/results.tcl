@@ -22,14 +22,14 @@ proc read_rows {path rowsVar} {
             lappend rows [dict create]
         } elseif {[string match {\[*} $line]} {
             set in_spec 0
-        } elseif {$in_spec && [regexp {^(name|figure|unit|min|max|stretch)\s*=\s*"?([^"]*)"?} $line -> key value]} {
+        } elseif {$in_spec && [regexp {^(name|figure|unit|min|max|stretch|samples)\s*=\s*"?([^"]*)"?} $line -> key value]} {
             lset rows end [dict merge [lindex $rows end] [dict create $key $value]]
         }
     }
 }
 
-# Read the figures of a run, one per row and corner
-proc read_values {path} {
+# Read signoff's own mismatch statistics of a run, one per sampled row
+proc read_statistics {path} {
     if {![file exists $path]} {
         error "no values file at $path"
     }
@@ -39,12 +39,14 @@ proc read_values {path} {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "unexpected header in $path"
     }
-    set values [dict create]
+    set statistics [dict create]
     foreach line [lrange $lines 1 end] {
-        lassign [split $line ,] row where value unit netlist
-        dict lappend values $row [list $where $value $netlist]
+        if {[regexp {^([^,]+),"([^"]*samples)",([^,]+),} $line -> row where value]} {
+            regsub {^[^,]*,\s*} $where {} kind
+            dict set statistics $row "[format %.4g $value] ($kind)"
+        }
     }
-    return $values
+    return $statistics
 }
 
 proc limit_text {row} {
@@ -94,26 +96,14 @@ proc read_logs {run_folder rows} {
     return $values
 }
 
-# Summarise one corner's values: one figure, or the spread of mismatch samples
+# Take one corner's figure from the nominal run, leaving mismatch samples out
 proc corner_text {entries corner} {
     set found {}
-    set samples {}
     foreach entry $entries {
         lassign $entry where value netlist
-        if {[string match "${corner}_sample_*" $where] || [string match "$corner/*" $where]} {
-            lappend samples $value
-        } elseif {$where eq $corner} {
+        if {$where eq $corner} {
             lappend found $value
         }
-    }
-    if {[llength $samples] > 1} {
-        set mean [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
-        set square 0.0
-        foreach value $samples {
-            set square [expr {$square + ($value - $mean) ** 2}]
-        }
-        set sigma [expr {sqrt($square / ([llength $samples] - 1))}]
-        return "sigma/mean [format %.4g [expr {$sigma / $mean}]] of [llength $samples] samples"
     }
     if {[llength $found] == 0} {
         return "no value"
@@ -129,11 +119,8 @@ lassign $argv run_folder run_name
 
 set rows {}
 read_rows [file join $root signoff neuron.toml] rows
-if {[file exists [file join $run_folder spec values.csv]]} {
-    set values [read_values [file join $run_folder spec values.csv]]
-} else {
-    set values [read_logs $run_folder $rows]
-}
+set values [read_logs $run_folder $rows]
+set statistics [read_statistics [file join $run_folder spec values.csv]]
 
 # Build the table
 set table {}
@@ -151,6 +138,12 @@ foreach row $rows {
     set entries [dict get $values $name]
     set netlists [lsort -unique [lmap entry $entries {lindex $entry 2}]]
     set cells [lmap corner {tt slow fast} {corner_text $entries $corner}]
+    if {[dict exists $row samples]} {
+        if {![dict exists $statistics $name]} {
+            error "row $name has samples but the run gave no statistic"
+        }
+        lset cells 0 [dict get $statistics $name]
+    }
     lappend table "| $name | [limit_text $row] | [join $cells { | }] | [join $netlists {, }] |"
 }
 
@@ -167,7 +160,7 @@ if {$first < 0 || $last < $first} {
     puts stderr "README.md has no results markers"
     exit 1
 }
-set body "$begin\nFigures from $run_name. A row's figure is its value at that corner; \"no value\" means the run printed none there. A figure is what the bench printed, read from its logs, and where signoff voided a run its pending row says so. Rows that hold at fewer corners show the other corners' figures as records. \"schematic\" means the leaves were simulated as written in cells/, with their estimated wire loads, and \"configured\" means a command bench (Icarus or the OpenROAD flow).\n\n[join $table \n]\n"
+set body "$begin\nFigures from $run_name. A row's figure is its value at that corner; \"no value\" means the run printed none there. A figure is what the bench printed at the nominal corner, read from its logs, and where signoff voided a run its pending row says so. A row with mismatch samples shows signoff's own statistic over them at tt. Rows that hold at fewer corners show the other corners' figures as records. \"schematic\" means the leaves were simulated as written in cells/, with their estimated wire loads, and \"configured\" means a command bench (Icarus or the OpenROAD flow).\n\n[join $table \n]\n"
 set text "[string range $text 0 [expr {$first - 1}]]$body[string range $text $last end]"
 set channel [open $readme w]
 puts -nonewline $channel $text

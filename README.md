@@ -16,30 +16,30 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 ## Results
 
-At the typical corner the whole neuron works in ngspice with every analog block as transistors and the counter's RTL co-simulated: at code 0 and 0.5 nA it fires at 56 kHz, the counter reads the 28 spikes of its 500 us window exactly, dendrite A at code 7 makes the next-stage soma fire 11 times, and a spike costs 9.2 fJ from VDDN. The weight sigma at code 4 is 3.2% over 50 mismatch samples, the weight INL stays below 0.02 LSB, and the other dendrites move A by 0.3% when they step from code 0 to 7.
+At the typical corner the whole neuron works in ngspice with every analog block as transistors and the counter's RTL co-simulated: at code 0 and 0.5 nA it fires at 56 kHz, the counter reads the 28 spikes of its 500 us window exactly, dendrite A at code 7 makes the next-stage soma fire 10 times, and a spike costs 9.4 fJ from VDDN. The weight sigma at code 4 is 2.6% over 50 mismatch samples, the weight INL stays below 0.02 LSB, and the other dendrites move A by 0.18% when they step from code 0 to 7. With the routed counter idle as transistors, the neuron and counter draw 30.2 nW from both supplies at 0.5 nA (29.7 nW of it from VDDL, mostly the counter's leakage), against the 40 nW of the specification. These figures come from the schematic, in the run named under the table below.
 
 The slow and fast corners do not work yet. The threshold reference holds i_tr(0) at 46 pA at tt, but it reads 17 pA at slow and about 425 pA at fast (the threshold bench's search bracket in the same run, whose figures stop at code 4 there), because one MN_K unit needs 0.27 V of gate drive at slow and a negative one at fast to carry 40 pA (a DC sweep of one 0.15/0.13 um unit at each corner, `doc/notes/soma.md`). At slow the soma then fires once and stays high, and at fast the next-stage soma needs more current than a dendrite delivers. These rows, and the parts not built yet (layout, model, most planted faults, crossings, datasheet), are listed with their reasons in `signoff/pending`.
 
 <!-- results: written by doc/results.tcl -->
-Figures from the run of .ci/run in a clean clone of commit 5cdd22c on 2026-12-22, whose power bench had not finished after 60 min. A row's figure is its value at that corner; "no value" means the run printed none there. A figure is what the bench printed, read from its logs, and where signoff voided a run its pending row says so. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
+Figures from the run of .ci/run in a clean clone of commit 0dbabac on 2026-12-23, which exited 0 after 18.5 min with SIGNOFF OPEN. A row's figure is its value at that corner; "no value" means the run printed none there. A figure is what the bench printed at the nominal corner, read from its logs, and where signoff voided a run its pending row says so. A row with mismatch samples shows signoff's own statistic over them at tt. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
 | fires | at least 1 | 28 | 0 | 17 | schematic |
 | count | at most 1 | 0 | 0 | 0 | schematic |
-| energy | at most 40 fJ | 9.232 | no value | 37.53 | schematic |
-| energy_typical | at most 15 fJ (stretch) | 9.232 | no value | 37.53 | schematic |
-| function_typical | at least 1 | 11 | 0 | 0 | schematic |
-| function | at least 1 | 11 | 0 | 0 | schematic |
+| energy | at most 40 fJ | 9.401 | no value | 38.47 | schematic |
+| energy_typical | at most 15 fJ (stretch) | 9.401 | no value | 38.47 | schematic |
+| function_typical | at least 1 | 10 | 0 | 0 | schematic |
+| function | at least 1 | 10 | 0 | 0 | schematic |
 | quiet | at most 0 | 0 | 0 | 0 | schematic |
 | startup | at most 10 % | 6.71e-06 | 1.912e-07 | 0.0003015 | schematic |
 | threshold_monotonic | at least 1 | 1 | 1 | no value | schematic |
 | threshold_ratio | at least 3 | 7.105 | 2.996 | no value | schematic |
-| weight_sigma | at most 0.04 | sigma/mean 0.03162 of 50 samples | 0.4983 | 0.5475 | schematic |
-| weight_inl | at most 0.5 LSB | sigma/mean 0.5021 of 50 samples | 0.001462 | 0.01976 | schematic |
-| leakage_fast | at most 2 % (stretch) | sigma/mean 0.1536 of 50 samples | 0.1084 | 33.31 | schematic |
-| crosstalk | at most 5 % | 0.2797 | no value | 0.3304 | schematic |
-| power | at most 40 nW | no value | no value | no value | |
+| weight_sigma | at most 0.04 | 0.02594 (sigma/mean of 50 samples) | 0.4983 | 0.5475 | schematic |
+| weight_inl | at most 0.5 LSB | 0.004537 | 0.00143 | 0.01976 | schematic |
+| leakage_fast | at most 2 % (stretch) | 1.263 | 0.1084 | 33.31 | schematic |
+| crosstalk | at most 5 % | 0.1754 | no value | 0.3299 | schematic |
+| power | at most 40 nW | 30.19 | no value | no value | schematic |
 | model | at most 10 % | no value | no value | no value | |
 | logic_failures | at most 0 | 0 | no value | no value | configured |
 | logic_checks | at least 1 | 285 | no value | no value | configured |
@@ -51,8 +51,8 @@ Figures from the run of .ci/run in a clean clone of commit 5cdd22c on 2026-12-22
 | flow_setup_fast | at least 0 ns | 49.79 | no value | no value | configured |
 | flow_hold_fast | at least 0 ns | 0.1239 | no value | no value | configured |
 | slow_ramp | at least 1 | 28 | 0 | 18 | schematic |
-| burst | at least 50 | 1.018 | -0.008466 | 23.07 | schematic |
-| level_shifter_edge | at most 2.5 ns | 0.2 | no value | 0.1 | schematic |
+| burst | at least 50 | 1.015 | -0.00794 | 23.06 | schematic |
+| level_shifter_edge | at most 2.5 ns | 0.2 | no value | 0.2 | schematic |
 <!-- end of results -->
 
 ## Design
@@ -61,7 +61,7 @@ The soma holds the membrane charge on a MIM capacitor. An inverter senses the me
 
 The axon buffers the spike and draws a charge packet out of `vp`, the gate of the diode-connected mirror M3 (four units). The packet comes from a 5 fF MIM capacitor that is reset to vss, joined to `vp` and then pumped down by VDDN, so `vp` may go below vss where M3 needs the whole supply. M3 restores `vp` with the mirror time constant, and each dendrite unit on `vp` copies the M3 current into its load. Units are 0.2/20 um lv PMOS, each its own instance, placed common-centroid with dummies. Every path that can leak out of `vp` or into `test_o` is a T-switch whose middle node is held at VDDN while it is off, so its leakage flows into `vp` rather than out of it.
 
-The level shifter pulls its internal node down directly with the spike and resets it with a mirror of the `spike_b` current that is cut once the node is back high, so it draws only leakage in either state. The counter synchronises a toggle of the spike to the 2 MHz bench clock and counts the toggles inside the synchronised window. Its read-out sequence is in `rtl/spike_counter.md`.
+The level shifter pulls its internal node down directly with the spike and resets it with a mirror of the `spike_b` current that is cut once the node is back high, so it draws only leakage in either state. The axon makes `spike_b` as the NOR of its own input and `spike`, so the two inputs of the level shifter are never high together and its set and reset paths never fight. The counter synchronises a toggle of the spike to the 2 MHz bench clock and counts the toggles inside the synchronised window. Its read-out sequence is in `rtl/spike_counter.md`.
 
 Design failures met on the way, each with its cause and fix, are in `doc/notes/`. The review of the plan, with the bench or test that covers each case, is in `doc/design_review.rst`.
 

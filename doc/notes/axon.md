@@ -65,7 +65,7 @@ Schematic, one run per corner.
 | mirror dnl_lsb | 0.001 | 0.006 | 0.033 |
 | mirror leak_pct | 0.11 | 1.26 | 33.3 |
 | mirror vp (V) | -0.079 | 0.035 | 0.179 |
-| weight sigma at code 4, 50 samples | | 3.2% | |
+| weight sigma at code 4, 50 samples (signoff's statistic, `.ci/run` at commit 0dbabac) | | 2.6% | |
 | axon_alone charge into A a spike (fC) | no packet | 3.11 | 5.40 |
 | mean M3 current (pA) | no packet | 124 | 216 |
 | vp within 5 mV after the first spike (us) | | 373 | 143 |

@@ -32,6 +32,6 @@ A whole neuron at tt took 620 to 840 time steps a spike, and the power deck with
 
 ## The power bench fits CI only at a short settle
 
-The power bench simulates the routed counter as 131 standard cells, 1254 transistors, beside the neuron's few hundred. Every Newton iteration evaluates all of them, so an iteration costs 7.8 ms against 0.9 ms for the neuron alone, and each spike takes about 1000 time steps, 250 of them in the toggle flop's edges. A 1.8 ms run at tt would take about 40 min.
+The power bench simulates the routed counter as 131 standard cells, 1254 transistors, beside the neuron's few hundred. Every Newton iteration evaluates all of them, so an iteration costs 7.8 ms against 0.9 ms for the neuron alone, and each spike period takes about 900 accepted time steps at reltol 1e-4, 250 more than without the counter. The bench's deck run to 1.8 ms at reltol 1e-4 (`signoff sim`, tt) took 52 min.
 
-The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck sets reltol to 3e-4 for itself. Without the counter that gave the figures of the 1e-4 run within 0.4% (total 4.239 against 4.226 nW), and it runs the bench in about 15 min. A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
+The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck sets reltol to 3e-4 for itself, and the bench then takes about 15 min. The 0.8 ms bench read 30.190 nW in all, against 30.193 nW over 1.5 to 1.8 ms of the 1.8 ms run at reltol 1e-4, and without the counter the two settings agreed within 0.4% on every figure (total 4.239 against 4.226 nW). A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
