@@ -2,9 +2,8 @@
 # Spike count after the supply ramp
 
 source [file join [file dirname [info script]] testlib.tcl]
-set root $project_root
-set post [file join $root benches soma_ramp_post.tcl]
-set cases [file join $root tests cases]
+set post [file join $project_root benches soma_ramp_post.tcl]
+set cases [file join $project_root tests cases]
 set failures 0
 
 proc known_case {name file expected} {

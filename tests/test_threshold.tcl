@@ -2,9 +2,8 @@
 # Threshold search and figures
 
 source [file join [file dirname [info script]] testlib.tcl]
-set root $project_root
-set post [file join $root benches threshold_post.tcl]
-set cases [file join $root tests cases]
+set post [file join $project_root benches threshold_post.tcl]
+set cases [file join $project_root tests cases]
 set failures 0
 
 proc pass {name} { puts "PASS $name" }
@@ -13,7 +12,6 @@ proc failed {name why} {
     incr failures
     puts "FAIL $name: $why"
 }
-
 
 proc expect_figure {name figures figure expected tolerance} {
     if {![dict exists $figures $figure]} {
@@ -79,7 +77,7 @@ puts "search on ideal integrate-and-fire copies (ngspice)"
 set known {37 61 95 140 178 222 263 301}
 set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] test_threshold_[pid]]
 file mkdir $work
-set channel [open [file join $root benches threshold.sp]]
+set channel [open [file join $project_root benches threshold.sp]]
 set bench [read $channel]
 close $channel
 if {![regexp {(?s)\n(\.control\n.*\.endc\n)} $bench -> control]} {
