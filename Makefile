@@ -8,7 +8,7 @@ export PDK_ROOT
 export TMPDIR ?= /tmp
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all tools rtl sim test tests logic clean
+.PHONY: all tools rtl sim test tests logic crossings clean
 
 all: tools rtl
 
@@ -43,6 +43,10 @@ sim: all
 
 logic:
 	bash tb/run.sh
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build/cosim/spike_counter.vvp
+	tclsh benches/crossings.tcl
 
 
 tests: all

@@ -1,29 +1,58 @@
-axon_alone: axon and three code-7 dendrites on a soma-like pulse train
+axon_alone: soma-driven axon and three code-7 dendrites, steady firing, silence and a burst
 
 .include cells/axon.spice
 .include cells/dendrite.spice
 .include cells/test_mux.spice
+.include cells/soma.spice
+.include cells/threshold_bank.spice
+.include benches/bench_cells.spice
 
-* supplies, VDDL first; axon, dendrites and mux on their own meters
+* input mirror that turns off for the silence and on again for the burst
+.subckt switched_source out rail vss iin=0.5n tramp=10u t_on=0 t_off=1 t_again=2
+iref gate vss pwl(0 0 {t_on} 0 {t_on+tramp} {iin} {t_off} {iin} {t_off+tramp} 0 {t_again} 0 {t_again+tramp} {iin})
+xdiode gate gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xout out gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends switched_source
+
+* The firing window opens 2 ms after reset is released, five mirror time constants of the
+* slow corner, and the burst follows 40 ms without input.
+.param t_release = 0.52m
+.param t_window = 2.6m
+.param t_close = 3.6m
+.param t_burst = 43.6m
+.param t_stop = 45.6m
+.csparam supply = {vdd}
+.csparam window_start = {t_window}
+.csparam window_end = {t_close}
+.csparam burst_start = {t_burst}
+
+* supplies, VDDL first; soma, axon, dendrites and mux on their own meters
 vvddl vddl 0 pwl(0 0 10u {vddl})
 vvddn vddn 0 pwl(0 0 10u 0 20u {vdd})
+vmeter_soma vddn vddn_soma 0
 vmeter_axon vddn vddn_axon 0
 vmeter_den vddn vddn_den 0
 vmeter_mux vddn vddn_mux 0
+vrail_in rail_in 0 pwl(0 0 10u 0 20u {vdd})
 
-* soma-like output: 3 us wide at 70 kHz from 30 us to 2.53 ms,
-* then 40 ms of silence and a burst of ten spikes from 42.53 ms
-* The 10 MOhm source stands for the soma's weak output inverter.
-vsoma_run soma_run 0 pulse(0 {vdd} 30u 200n 200n 3u 14.2857u 175)
-vsoma_burst soma_burst 0 pulse(0 {vdd} 42.53m 200n 200n 3u 14.2857u 10)
-bsoma soma_src 0 v = max(v(soma_run), v(soma_burst))
-rsoma soma_src in 10meg
+* soma at code 0 with 0.5 nA, held in reset until vk has settled
+xin in_src rail_in 0 switched_source iin=0.5n t_on=20u t_off={t_close} t_again={t_burst}
+vmeter_in in_src mem 0
+xbias ibias vddn_soma 0 bias_source
+vreset reset_src 0 pwl(0 0 10u {vddl} {t_release} {vddl} {t_release+10n} 0)
+rreset reset_src reset 1k
+vlow low_src 0 0
+rthr0 low_src thr0 1k
+rthr1 low_src thr1 1k
+rthr2 low_src thr2 1k
+xsoma mem in in_b vk ibias reset vddn_soma 0 soma
+xbank mem vk thr0 thr1 thr2 vddn_soma 0 threshold_bank
 
 * normal mode: selects low, all weights at code 7
-rsel_a sel_a 0 1k
-rsel_b sel_b 0 1k
-rsel_c sel_c 0 1k
-vcode code_src 0 pwl(0 0 10u {vddl})
+rsel_a low_src sel_a 1k
+rsel_b low_src sel_b 1k
+rsel_c low_src sel_c 1k
+vcode code_src 0 pwl(0 0 10u 0 10.01u {vddl})
 rwa0 code_src wa0 1k
 rwa1 code_src wa1 1k
 rwa2 code_src wa2 1k
@@ -34,8 +63,8 @@ rwc0 code_src wc0 1k
 rwc1 code_src wc1 1k
 rwc2 code_src wc2 1k
 
-* blocks
-xaxon in spike spike_b vp hold vddn_axon 0 axon
+* axon, its level-shifter load, dendrites and mux
+xaxon in spike spike_b vp hold ibias vddn_axon 0 axon
 cls_spike spike 0 2f
 cls_spike_b spike_b 0 2f
 xden_a vp wa0 wa1 wa2 a_in vddn_den 0 dendrite
@@ -50,58 +79,95 @@ vden_c den_c 0 0.1
 vtest_i test_i 0 0
 vtest_o test_o 0 0.1
 
+* Relax reltol for this deck. The whole neuron takes steps of a few ps at every level-shifter
+* edge, and 1e-4 cost over 40 CPU-minutes at tt; trapezoidal integration at 1e-3 stops with
+* "timestep too small" at slow and fast.
+.option reltol=3e-4
+
 .control
 set num_threads=1
-save v(vp) v(vddn) v(in) i(vden_a) i(vmeter_axon) i(vmeter_den) i(vmeter_mux)
-tran 1u 42.7m 0 10u
+save v(vp) v(in) v(vddn) v(xaxon.sense) i(vden_a) i(vmeter_axon) i(vmeter_den) i(vmeter_mux) i(vmeter_in)
+* Limit the step to 5 us, which the silence allows and the spikes override.
+tran 0.5u 45.6m 0 5u
+let half = supply / 2
 
-* firing window from 1.5 ms after the train starts, 70 periods in two halves
-let period = 14.2857u
-meas tran den_a_first avg i(vden_a) from=1.53m to=2.03m
-meas tran den_a_second avg i(vden_a) from=2.03m to=2.53m
-meas tran den_a_mean avg i(vden_a) from=1.53m to=2.53m
-meas tran charge_axon integ i(vmeter_axon) from=1.53m to=2.53m
-meas tran charge_den integ i(vmeter_den) from=1.53m to=2.53m
-meas tran vp_final avg v(vp) from=1.53m to=2.53m
+* steady firing: period from the first four whole periods of the window
+meas tran rise_first when v(in)=half rise=1 td=$&window_start
+meas tran rise_fifth when v(in)=half rise=5 td=$&window_start
+let period = (rise_fifth - rise_first) / 4
+let spikes = (window_end - window_start) / period
+echo "axon_alone: steady period $&period s, $&spikes spikes in the window"
 
-* settling of vp after power-up with the train running
+* dendrite A and the supplies over the window, in two halves
+let window_middle = (window_start + window_end) / 2
+meas tran den_a_first avg i(vden_a) from=$&window_start to=$&window_middle
+meas tran den_a_second avg i(vden_a) from=$&window_middle to=$&window_end
+meas tran den_a_mean avg i(vden_a) from=$&window_start to=$&window_end
+meas tran den_a_low min i(vden_a) from=$&window_start to=$&window_end
+meas tran charge_axon integ i(vmeter_axon) from=$&window_start to=$&window_end
+meas tran charge_den integ i(vmeter_den) from=$&window_start to=$&window_end
+meas tran input_mean avg i(vmeter_in) from=$&window_start to=$&window_end
+meas tran vp_final avg v(vp) from=$&window_start to=$&window_end
+meas tran supply_mean avg v(vddn) from=$&window_start to=$&window_end
+
+* settling of vp from the first spike after reset
+meas tran first_spike when v(in)=half rise=1
 let vp_near = vp_final + 0.005
-meas tran vp_settle_at when v(vp)=vp_near fall=1
+meas tran vp_settle_at when v(vp)=vp_near fall=1 td=$&first_spike
 
-* silent current after 40 ms without spikes
-meas tran den_a_silent avg i(vden_a) from=41.5m to=42.5m
-meas tran vp_silent avg v(vp) from=41.5m to=42.5m
-meas tran static_axon avg i(vmeter_axon) from=41.5m to=42.5m
-meas tran static_mux avg i(vmeter_mux) from=41.5m to=42.5m
+* level at which the clamp comparator flips, read as vp falls after the first spike
+meas tran level_at when v(xaxon.sense)=half rise=1 td=$&first_spike
+meas tran vp_level find v(vp) at=$&level_at
 
-* charge into A in the 140 us after the burst starts
-meas tran burst_charge integ i(vden_a) from=42.53m to=42.67m
-meas tran silent_charge integ i(vden_a) from=42.39m to=42.53m
+* silence: the last millisecond before the burst
+let silent_start = burst_start - 1m
+meas tran den_a_silent avg i(vden_a) from=$&silent_start to=$&burst_start
+meas tran vp_silent avg v(vp) from=$&silent_start to=$&burst_start
+meas tran static_axon avg i(vmeter_axon) from=$&silent_start to=$&burst_start
+meas tran static_den avg i(vmeter_den) from=$&silent_start to=$&burst_start
+meas tran static_mux avg i(vmeter_mux) from=$&silent_start to=$&burst_start
+
+* burst: from its first spike to one steady period after its tenth
+meas tran burst_first when v(in)=half rise=1 td=$&burst_start
+meas tran burst_tenth when v(in)=half rise=10 td=$&burst_start
+let burst_end = burst_tenth + period
+meas tran burst_charge integ i(vden_a) from=$&burst_first to=$&burst_end
+meas tran first_fall when v(in)=half fall=1 td=$&burst_first
+let clamp_seen = first_fall + period / 4
+meas tran vp_clamp find v(vp) at=$&clamp_seen
+meas tran den_a_clamp find i(vden_a) at=$&clamp_seen
 
 * figures
-meas tran supply avg v(vddn) from=1.53m to=2.53m
-let spikes = 1m / period
 let q_den_a_fc = den_a_mean * period * 1e15
 let m3_mean_pa = den_a_mean * 4 / 7 * 1e12
+let rate_khz = 1e-3 / period
+let input_na = input_mean * 1e9
 let settled_pct = 100 * abs(den_a_second - den_a_first) / den_a_mean
-let vp_settle_us = (vp_settle_at - 30u) * 1e6
+let vp_settle_us = (vp_settle_at - first_spike) * 1e6
 let silent_pa = den_a_silent * 1e12
-let energy_axon_fj = charge_axon * supply / spikes * 1e15
-let energy_den_fj = charge_den * supply / spikes * 1e15
-let burst_fc = (burst_charge - silent_charge) * 1e15
+let energy_axon_fj = charge_axon * supply_mean / spikes * 1e15
+let energy_den_fj = charge_den * supply_mean / spikes * 1e15
+let burst_fc = (burst_charge - den_a_silent * (burst_end - burst_first)) * 1e15
 let burst_rule_fc = 10 * q_den_a_fc
 let burst_pct = 100 * burst_fc / burst_rule_fc
 let vp_mv = vp_final * 1e3
-let static_axon_pa = static_axon * 1e12
-let static_mux_pa = static_mux * 1e12
 let vp_silent_mv = vp_silent * 1e3
+let vp_level_mv = vp_level * 1e3
+let vp_clamp_mv = vp_clamp * 1e3
+let clamp_share = den_a_clamp / den_a_low
+let static_axon_pa = static_axon * 1e12
+let static_den_pa = static_den * 1e12
+let static_mux_pa = static_mux * 1e12
+
 * withhold every figure when A's mean moves more than 2% between the window halves
 if settled_pct > 2
   echo "axon_alone: dendrite A is not settled, the window halves differ by $&settled_pct %"
   print settled_pct
 else
-  print q_den_a_fc m3_mean_pa settled_pct vp_settle_us silent_pa energy_axon_fj energy_den_fj
-  print burst_fc burst_rule_fc burst_pct vp_mv vp_silent_mv static_axon_pa static_mux_pa
+  print rate_khz input_na q_den_a_fc m3_mean_pa settled_pct vp_settle_us vp_mv
+  print silent_pa vp_silent_mv static_axon_pa static_den_pa static_mux_pa
+  print energy_axon_fj energy_den_fj
+  print vp_level_mv vp_clamp_mv clamp_share burst_fc burst_rule_fc burst_pct
 end
 .endc
 .end

@@ -3,11 +3,19 @@
 * input mirror
 * Narrow, long PMOS pair on its own rail, 16 pA at zero input at fast (a 1/1 um pair leaks 93 pA).
 * The ideal reference pulls the diode gate below vss where it must, so 0.9 nA still flows at slow.
-* The reference ramps from tstart, never before the rail.
-.subckt input_source out rail vss iin=0.5n tramp=10u tstart=0
-iref gate vss pwl(0 0 {tstart} 0 {tstart+tramp} {iin})
+* The reference ramps up from tstart, never before the rail, and down from tstop.
+.subckt input_source out rail vss iin=0.5n tramp=10u tstart=0 tstop=1
+iref gate vss pwl(0 0 {tstart} 0 {tstart+tramp} {iin} {tstop} {iin} {tstop+tramp} 0)
 xdiode gate gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xout out gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xout drain gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The gate gets its wire capacitance and 100 GOhm to the rail, and the output passes
+* 1 MOhm of source resistance. Without them the gate is held by nothing but the diode's
+* subthreshold tail whenever the reference is off, and whole-neuron runs stopped with
+* "timestep too small" on the gate. The 100 GOhm takes about 2 pA (0.4% at 0.5 nA) and
+* the 1 MOhm drops 0.5 mV.
+cgate gate rail 10f
+rgate gate rail 100g
+rout drain out 1meg
 .ends input_source
 
 * bias reference
@@ -19,10 +27,10 @@ xout out gate vddn vddn sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd
 .ends bias_source
 
 * next-stage load
-* A soma and its bank at code 0 with its own bias, all on rail
-.subckt next_stage mem out rail vss
-xsoma mem out out_b vk ibias rail vss soma
-xbank mem vk vss vss vss vss threshold_bank
+* A soma and its bank at code 0 with its own bias, all on rail, sharing the neuron's reset
+.subckt next_stage mem out reset rail vss
+xsoma mem out out_b vk ibias reset rail vss soma
+xbank mem vk vss vss vss rail vss threshold_bank
 xbias ibias rail vss bias_source
 cwaxon out vss 2f
 cwaxonb out_b vss 2f

@@ -6,8 +6,10 @@
 
 .subckt counter_cosim clk rst_n spike win shift sdo vddl vss
 
-* sample the VDDL lines at half the supply
-.model counter_in adc_bridge(in_low={0.5*vddl-0.001} in_high={0.5*vddl+0.001} rise_delay=1n fall_delay=1n)
+* Sample the VDDL lines at exactly half the supply, with no band between 0 and 1. A time
+* point inside a band made the bridge send X, and a clock edge that went 0, X, 1 across two
+* Icarus ticks clocked the RTL twice, so the shift-out ran one clock early.
+.model counter_in adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1n fall_delay=1n)
 * A 10 ns edge keeps the analog steps around each sdo event from being rejected; with 1 ns
 * edges a rejected step sent Icarus back in time (time reversal) during the shift-out.
 .model counter_out dac_bridge(out_low=0 out_high={vddl} out_undef={0.5*vddl} t_rise=10n t_fall=10n)

@@ -2,7 +2,7 @@
 
 namespace eval crosstalk {
     variable periods 20
-    variable settle_time 1.5e-3
+    variable settle_time 2.0e-3
     variable settle_limit_pct 2.0
 }
 

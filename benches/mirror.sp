@@ -3,6 +3,7 @@ mirror: dendrite A codes 0 to 7 in test mode
 .include cells/axon.spice
 .include cells/dendrite.spice
 .include cells/test_mux.spice
+.include benches/bench_cells.spice
 
 * supplies, VDDL first
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -30,8 +31,13 @@ rwc0 wc0 0 1k
 rwc1 wc1 0 1k
 rwc2 wc2 0 1k
 
-* axon with its input tied off
-xaxon 0 spike spike_b vp hold vddn 0 axon
+* axon with its input tied off, its reference from a replica of the soma's
+xaxon 0 spike spike_b vp hold ibias vddn 0 axon
+xbias ibias vddn 0 bias_source
+xreplica_1 ibias ibias replica_1 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreplica_2 replica_1 ibias replica_2 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreplica_3 replica_2 ibias replica_3 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xreplica_4 replica_3 ibias 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 cls_spike spike 0 2f
 cls_spike_b spike_b 0 2f
 

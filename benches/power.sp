@@ -36,6 +36,11 @@ rsel_a low_src sel_a 1k
 rsel_b low_src sel_b 1k
 rsel_c low_src sel_c 1k
 
+* reset holds the membranes low until vddn is up and vk has settled
+vreset reset_src 0 pwl(0 0 10u {vddl} 80u {vddl} 80.01u 0)
+rreset reset_src reset 1k
+creset reset 0 10f
+
 * test pins, tester disconnected
 ctest_i test_i 0 1p
 rtest_i test_i 0 10g
@@ -43,13 +48,13 @@ ctest_o test_o 0 1p
 rtest_o test_o 0 10g
 
 xdut in ibias den_a den_b den_c test_i test_o spike_l thr0 thr1 thr2
-+ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c vddn vddl 0 neuron
++ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c reset vddn vddl 0 neuron
 
 * next-stage loads, dendrite A metered
 vmeter_a den_a mem_a 0
-xload_a mem_a next_a rail_a 0 next_stage
-xload_b den_b next_b rail_b 0 next_stage
-xload_c den_c next_c rail_c 0 next_stage
+xload_a mem_a next_a reset rail_a 0 next_stage
+xload_b den_b next_b reset rail_b 0 next_stage
+xload_c den_c next_c reset rail_c 0 next_stage
 
 * counter idle: clock stopped, window and shift low, out of reset
 cspike_l spike_l 0 5f

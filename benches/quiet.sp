@@ -9,7 +9,6 @@ vrail_in rail_in 0 pwl(0 0 20u 0 30u {vdd})
 vrail_a rail_a 0 pwl(0 0 20u 0 30u {vdd})
 vrail_b rail_b 0 pwl(0 0 20u 0 30u {vdd})
 vrail_c rail_c 0 pwl(0 0 20u 0 30u {vdd})
-vrail_t rail_t 0 pwl(0 0 20u 0 30u {vdd})
 
 * zero input through the bench mirror, and the reference
 xin in_src rail_in 0 input_source iin=0 tstart=100u
@@ -35,6 +34,11 @@ rsel_a low_src sel_a 1k
 rsel_b low_src sel_b 1k
 rsel_c low_src sel_c 1k
 
+* reset holds the membranes low until vddn is up and vk has settled
+vreset reset_src 0 pwl(0 0 10u {vddl} 80u {vddl} 80.01u 0)
+rreset reset_src reset 1k
+creset reset 0 10f
+
 * test pins, tester disconnected
 ctest_i test_i 0 1p
 rtest_i test_i 0 10g
@@ -42,26 +46,22 @@ ctest_o test_o 0 1p
 rtest_o test_o 0 10g
 
 xdut in ibias den_a den_b den_c test_i test_o spike_l thr0 thr1 thr2
-+ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c vddn vddl 0 neuron
++ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c reset vddn vddl 0 neuron
 cspike_l spike_l 0 5f
 
 * next-stage loads
-xload_a den_a next_a rail_a 0 next_stage
-xload_b den_b next_b rail_b 0 next_stage
-xload_c den_c next_c rail_c 0 next_stage
-
-* trip voltage of a second soma whose membrane is swept slowly
-vsweep mem_t 0 pwl(0 0 1m 0 2m {vdd})
-xbias_t ibias_t rail_t 0 bias_source
-xsoma_t mem_t out_t out_b_t vk_t ibias_t rail_t 0 soma
-xbank_t mem_t vk_t 0 0 0 0 threshold_bank
+xload_a den_a next_a reset rail_a 0 next_stage
+xload_b den_b next_b reset rail_b 0 next_stage
+xload_c den_c next_c reset rail_c 0 next_stage
 
 .control
 set num_threads=1
+
+
 set wr_singlescale
 set wr_vecnames
-save v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(out_t) v(mem_t) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
+save v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(den_a) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
 tran 100n 2m 0 1u
-wrdata quiet.data v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(out_t) v(mem_t) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
+wrdata quiet.data v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(den_a) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
 .endc
 .end

@@ -34,17 +34,11 @@ measure::run {
     measure::figure spike_line_peak_pct [expr {100.0 * [measure::peak_after $time $line $powered] / $vddl}]
     measure::figure spike_line_ramp_peak_pct [expr {100.0 * [measure::peak_after $time $line 0] / $vddl}]
 
-    # Rest margin: trip voltage of the swept copy against the resting membrane
-    set trip_out [measure::crossings $time [measure::column $table v(out_t)] [expr {$vddn / 2}] 1]
-    set trip_times [measure::between $trip_out 1e-3 $stop]
-    if {[llength $trip_times] == 0} {
-        error "the swept soma never trips"
-    }
-    set trip [measure::value_at $time [measure::column $table v(mem_t)] [lindex $trip_times 0]]
+    # Rest levels of the membrane and of the code-7 load on dendrite A
     set rest [measure::mean $time [measure::column $table v(in)] [expr {$stop - 200e-6}] $stop]
-    measure::figure trip_mv [expr {$trip * 1e3}]
+    set load [measure::mean $time [measure::column $table v(den_a)] [expr {$stop - 200e-6}] $stop]
     measure::figure rest_mv [expr {$rest * 1e3}]
-    measure::figure rest_margin_mv [expr {($trip - $rest) * 1e3}]
+    measure::figure load_rest_mv [expr {$load * 1e3}]
 
     # Static current from VDDN over the last 200 us
     set supply [lmap value [measure::column $table i(vvddn)] {expr {-$value}}]

@@ -3,6 +3,14 @@
 
 source [file join [file dirname [info script]] soma_spikes.tcl]
 
+# Count from the release of reset, 0.1 ms after the ramp ends, for 0.5 ms
+set start 5.1e-3
+if {[lindex $argv 0] eq "-ramp"} {
+    set start [expr {[lindex $argv 1] + 0.1e-3}]
+    set argv [lrange $argv 2 end]
+}
+set stop [expr {double(round(($start + 0.5e-3) * 1e9)) / 1e9}]
+
 if {[llength $argv] > 0} {
     set path [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -10,10 +18,6 @@ if {[llength $argv] > 0} {
 } else {
     set path soma_ramp.txt
 }
-
-# Count in the last 0.5 ms, after the ramp ends at 5 ms
-set start 5.0e-3
-set stop 5.5e-3
 if {[catch {
     set rows [read_waveform $path]
     lassign [count_spikes $rows $start $stop] spikes highPct

@@ -5,8 +5,9 @@ tsuru-dendrite spikes: code 0, 0.5 nA, weights 7, counter co-simulated
 
 .model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
 
-* window and shift edges lie between clock edges; shift follows the fifth clock after the window
-.param t_window=1.5001m t_close=2.0001m t_shift=2.00275m t_shift_end=2.00875m
+* window and shift edges fall on falling clock edges, halfway between the rising edges that
+* sample them; the window opens after a settle of five mirror time constants at slow
+.param t_window=2.1m t_close=2.7m t_shift=2.703m t_shift_end=2.709m
 
 * supplies, logic first
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -40,6 +41,11 @@ rsel_a low_src sel_a 1k
 rsel_b low_src sel_b 1k
 rsel_c low_src sel_c 1k
 
+* reset holds the membranes low until vddn is up and vk has settled
+vreset reset_src 0 pwl(0 0 10u {vddl} 80u {vddl} 80.01u 0)
+rreset reset_src reset 1k
+creset reset 0 10f
+
 * test pins, tester disconnected
 ctest_i test_i 0 1p
 rtest_i test_i 0 10g
@@ -47,18 +53,19 @@ ctest_o test_o 0 1p
 rtest_o test_o 0 10g
 
 xdut in ibias den_a den_b den_c test_i test_o spike_l thr0 thr1 thr2
-+ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c vddn vddl 0 neuron
++ wa0 wa1 wa2 wb0 wb1 wb2 wc0 wc1 wc2 sel_a sel_b sel_c reset vddn vddl 0 neuron
 
 * next-stage loads, dendrite A metered
 vmeter_a den_a mem_a 0
-xload_a mem_a next_a rail_a 0 next_stage
-xload_b den_b next_b rail_b 0 next_stage
-xload_c den_c next_c rail_c 0 next_stage
+xload_a mem_a next_a reset rail_a 0 next_stage
+xload_b den_b next_b reset rail_b 0 next_stage
+xload_c den_c next_c reset rail_c 0 next_stage
 
 * counter pins and bench clock through 1 kOhm with 10 ns edges
 * The clock starts 50 us before the window, since the counter has nothing to do before it.
+* Its start is offset by a quarter period, so every window and shift edge lies on a falling edge.
 cspike_l spike_l 0 5f
-vclk clk_src 0 pulse(0 {vddl} {t_window-50u} 10n 10n 240n 500n)
+vclk clk_src 0 pulse(0 {vddl} {t_window-50u+250n} 10n 10n 240n 500n)
 vrst rst_src 0 pwl(0 0 10u {vddl} 15u {vddl} 15.01u 0 40u 0 40.01u {vddl})
 vwin win_src 0 pwl(0 0 {t_window} 0 {t_window+10n} {vddl} {t_close} {vddl} {t_close+10n} 0)
 vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl} {t_shift_end} {vddl} {t_shift_end+10n} 0)
@@ -72,12 +79,17 @@ cwin win 0 10f
 cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 counter_cosim
 
+* Relax reltol for this deck. The whole neuron takes steps of a few ps at every level-shifter
+* edge, and 1e-4 cost over 40 CPU-minutes at tt; trapezoidal integration at 1e-3 stops with
+* "timestep too small" at slow and fast.
+.option reltol=3e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
-tran 50n 2.012m 0 1u
-wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+save v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+tran 50n 2.712m 0 1u
+wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
 .endc
 .end

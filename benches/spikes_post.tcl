@@ -60,6 +60,10 @@ measure::run {
         measure::figure $name $value
     }
 
+    # Take the VDDL energy of the same whole periods, the level shifter and its buffer
+    set logic [lmap value [measure::column $table i(vvddl)] {expr {-$value}}]
+    measure::figure energy_vddl_fj [dict get [spikes::energy $time $logic $counted $vddl] energy_fj]
+
     # Check that dendrite A has settled: halves of the window agree within 2%
     set dendrite [measure::column $table i(vmeter_a)]
     set window [measure::whole_load_periods $counted $next_all]

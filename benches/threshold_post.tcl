@@ -13,7 +13,31 @@ proc number {text what} {
     return [expr {double($text)}]
 }
 
-# Find the search record
+proc flag {text what} {
+    set value [number $text $what]
+    if {$value != 0 && $value != 1} {
+        fail "$what is not 0 or 1: '$text'"
+    }
+    return [expr {int($value)}]
+}
+
+# Store one single-valued line, once
+proc single {fields count name} {
+    upvar 1 record record
+    if {[llength $fields] != $count + 1} {
+        fail "bad $name line: [join $fields]"
+    }
+    if {[info exists record($name)]} {
+        fail "$name appears twice"
+    }
+    set values {}
+    foreach text [lrange $fields 1 end] {
+        lappend values [number $text $name]
+    }
+    set record($name) $values
+}
+
+# Find the record
 if {[llength $argv] > 0} {
     set path [lindex $argv 0]
 } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -22,7 +46,7 @@ if {[llength $argv] > 0} {
     set path threshold.txt
 }
 if {![file readable $path]} {
-    fail "no search record at $path"
+    fail "no record at $path"
 }
 set channel [open $path]
 set lines [split [read $channel] "\n"]
@@ -33,32 +57,31 @@ set complete 0
 foreach line $lines {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] == 0} continue
-    switch -- [lindex $fields 0] {
-        range {
-            if {[llength $fields] != 3} { fail "bad range line: $line" }
-            set rangeLow [number [lindex $fields 1] "range low"]
-            set rangeHigh [number [lindex $fields 2] "range high"]
+    if {$complete} { fail "text after the end line: $line" }
+    set key [lindex $fields 0]
+    switch -- $key {
+        trip - cmem - off_leak - vk_offset {
+            single $fields 1 $key
+        }
+        trial {
+            single $fields 2 trial
         }
         copy {
-            if {[llength $fields] != 8} { fail "bad copy line: $line" }
+            if {[llength $fields] != 10} { fail "bad copy line: $line" }
             set code [lindex $fields 1]
             if {![string is integer -strict $code] || $code < 0 || $code > 7} {
                 fail "bad code in: $line"
             }
-            if {[info exists low($code)]} { fail "code $code appears twice" }
-            set low($code) [number [lindex $fields 2] "low bound of code $code"]
-            set high($code) [number [lindex $fields 3] "high bound of code $code"]
-            set applied($code) [number [lindex $fields 4] "applied input of code $code"]
-            set measured($code) [number [lindex $fields 5] "measured input of code $code"]
-            set belowFired($code) [number [lindex $fields 6] "0.95 trial of code $code"]
-            set aboveFired($code) [number [lindex $fields 7] "1.05 trial of code $code"]
-            foreach flag [list $belowFired($code) $aboveFired($code)] {
-                if {$flag != 0 && $flag != 1} { fail "fired flag of code $code is not 0 or 1" }
+            if {[info exists threshold($code)]} { fail "code $code appears twice" }
+            set threshold($code) [number [lindex $fields 2] "threshold of code $code"]
+            set level($code) [number [lindex $fields 3] "held level of code $code"]
+            set slot 4
+            foreach side {low high} {
+                set target($code,$side) [number [lindex $fields $slot] "$side target of code $code"]
+                set delivered($code,$side) [number [lindex $fields [expr {$slot+1}]] "$side input of code $code"]
+                set fired($code,$side) [flag [lindex $fields [expr {$slot+2}]] "$side fired flag of code $code"]
+                incr slot 3
             }
-        }
-        off_leak {
-            if {[llength $fields] != 2} { fail "bad off_leak line: $line" }
-            set offLeak [number [lindex $fields 1] "off_leak"]
         }
         end {
             set complete 1
@@ -69,19 +92,30 @@ foreach line $lines {
     }
 }
 if {!$complete} { fail "record ends early" }
-if {![info exists rangeLow]} { fail "no range line" }
-if {![info exists offLeak]} { fail "no off_leak line" }
+foreach name {trip cmem trial off_leak vk_offset} {
+    if {![info exists record($name)]} { fail "no $name line" }
+}
+lassign $record(trial) trial tau
+set trip [lindex $record(trip) 0]
+set cmem [lindex $record(cmem) 0]
 
-# Check that every search closed inside its range
+# Check the copies
 for {set code 0} {$code < 8} {incr code} {
-    if {![info exists low($code)]} { fail "code $code missing" }
-    if {$low($code) <= 0 || $high($code) <= $low($code)} {
-        fail "code $code has no bracket ($low($code), $high($code))"
+    if {![info exists threshold($code)]} { fail "code $code missing" }
+    if {$threshold($code) <= 0} {
+        fail "code $code has no positive held current below its trip ([expr {$threshold($code)*1e12}] pA)"
     }
-    if {$high($code) >= $rangeHigh} { fail "code $code never fired up to [expr {$rangeHigh*1e12}] pA" }
-    if {$low($code) <= $rangeLow} { fail "code $code fired at every trial down to [expr {$rangeLow*1e12}] pA" }
-    if {$applied($code) <= 0} { fail "code $code has no applied input" }
-    set threshold($code) [expr {sqrt($low($code)*$high($code))*1e12}]
+    foreach side {low high} scale {0.95 1.05} {
+        if {abs($target($code,$side)/$threshold($code) - $scale) > 1e-3} {
+            fail "$side trial of code $code is not at $scale of its threshold"
+        }
+    }
+}
+if {$trip <= 0 || $cmem <= 0 || $tau <= 0} {
+    fail "trip, membrane capacitance and time constant must be positive"
+}
+if {$trial < 5*$tau*(1 - 1e-3)} {
+    fail "trial of [expr {$trial*1e3}] ms is shorter than five time constants of code 0"
 }
 
 # Figures
@@ -89,18 +123,26 @@ set monotonic 1
 for {set code 1} {$code < 8} {incr code} {
     if {$threshold($code) <= $threshold([expr {$code-1}])} { set monotonic 0 }
 }
-set bracket [expr {!$belowFired(0) && $aboveFired(0) && !$belowFired(7) && $aboveFired(7)}]
+set bracket 1
 set inputError 0.0
 for {set code 0} {$code < 8} {incr code} {
-    set error [expr {100.0*($measured($code)/$applied($code) - 1.0)}]
-    if {abs($error) > abs($inputError)} { set inputError $error }
+    if {$fired($code,low) || !$fired($code,high)} { set bracket 0 }
+    foreach side {low high} {
+        set error [expr {100.0*($delivered($code,$side)/$target($code,$side) - 1.0)}]
+        if {abs($error) > abs($inputError)} { set inputError $error }
+    }
 }
 
 puts "monotonic = $monotonic"
 puts [format "ratio = %.3f" [expr {$threshold(7)/$threshold(0)}]]
 for {set code 0} {$code < 8} {incr code} {
-    puts [format "itr%d = %.2f" $code $threshold($code)]
+    puts [format "itr%d = %.2f" $code [expr {$threshold($code)*1e12}]]
 }
 puts "bracket_ok = $bracket"
-puts [format "off_leak_pa = %.3f" [expr {$offLeak*1e12}]]
 puts [format "input_error_pct = %.2f" $inputError]
+puts [format "off_leak_pa = %.3f" [expr {[lindex $record(off_leak) 0]*1e12}]]
+puts [format "vk_offset_mv = %.2f" [expr {[lindex $record(vk_offset) 0]*1e3}]]
+puts [format "trip_mv = %.1f" [expr {$trip*1e3}]]
+puts [format "cmem_ff = %.2f" [expr {$cmem*1e15}]]
+puts [format "tau_us = %.2f" [expr {$tau*1e6}]]
+puts [format "trial_ms = %.3f" [expr {$trial*1e3}]]

@@ -1,54 +1,75 @@
 * Level shifter, VDDN spike to VDDL
 
-* The spike pulls y down directly through xmn1, so the rising output edge needs no
-* mirror and meets no contention while spike_b still lags. spike_b releases y
-* through a PMOS mirror of its own current, and that mirror is cut once y is back
-* high, so neither state draws more than leakage. A mirror of three times the
-* off current of xmn1 keeps y high at rest and through power-up, when VDDN and
-* both inputs are still at 0 V, and tracks it over every corner.
-
 .subckt level_shifter in in_b out vddl vss
 
-* set
-* Long channel for its low threshold: 12 nA at 0.27 V at ss 0 C, under 3 fF of gate.
-xmn1 y in vss vss sg13_lv_nmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Wilson mirror
+* spike pulls mirror_out down, and wilson_out then charges at the current of the set device,
+* so the core never draws more than its input device passes. spike_b pulls wilson_out down
+* against the same mirror, which lifts mirror_out and cuts the Wilson device.
+* Long input devices for their low threshold: 6 nA at 0.27 V at ss 0 C.
+xmn_set mirror_out in vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Short and narrow to keep the load on spike_b small, so that spike_b falls before spike rises.
+xmn_reset wilson_out in_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Leakage keeper: the set device's type and length at twice its width, so its off current
+* holds wilson_out low at every corner while VDDL is up and both inputs sit at 0 V.
+xmn_keep wilson_out vss vss vss sg13_lv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Diode, mirror output and Wilson device, ratio 1: a higher ratio slows the set edge and
+* raises the current that flows while spike and spike_b overlap.
+xmp_diode diode diode vddl vddl sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp_mirror mirror_out diode vddl vddl sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp_wilson wilson_out mirror_out diode vddl sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* reset mirror, ratio 3
-* Narrow input for a small load on spike_b; the ratio 3 charges y fast with little diode current.
-xmn2 r2 in_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmncut m1 cut r2 vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp3 m1 m1 vddl vddl sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp4 y m1 vddl vddl sg13_lv_pmos w=0.9u l=0.5u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* level node
+* spike pulls level down only once wilson_out has turned the pull-up off, so the two never
+* fight for longer than the input edge. spike also falls before wilson_out does, which
+* leaves level floating low for a few microseconds at slow.
+* Stacked pull-up: wilson_out tops out 0.2 to 0.3 V below VDDL, and a single device leaked
+* enough in that gap to lift the floating level into the first inverter's threshold.
+xmp_lift_top lift_mid wilson_out vddl vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp_lift level wilson_out lift_mid vddl sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Stacked long pull-down: a few nA at slow brings level to the trip, and the stack halves
+* its leakage at fast, which the pull-up carries at rest.
+xmn_level level in level_mid vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_level_bottom level_mid in vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* leakage keeper
-* Same type and length as xmn1 at three times its width, so it wins only over leakage.
-xmnleak l1 vss vss vss sg13_lv_nmos w=0.9u l=0.5u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xmpl1 l1 l1 vddl vddl sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpl2 y l1 vddl vddl sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pulsed helpers
+* Each conducts from the moment first switches until second follows, so level snaps through
+* the trip of the first inverter instead of crawling at the input current. Minimum devices
+* swing level within that one inverter delay.
+xmn_help_top level first help_n vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_help_bottom help_n second vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp_help_bottom level first help_p vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp_help_top help_p second vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* reset cut
-* cut rises as soon as y falls, and falls after y is back high at the pace of the
-* in_b current in xmnc2, so the reset mirror stays on until y has swung fully.
-xmpc cut y vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmnc1 cut y cs vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmnc2 cs in_b vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* first inverter, current-limited
+* mirror_out falls before level does, so the pull-down is already cut when level starts to
+* fall, and the long pull-up limits the crowbar while level rises slowly at reset.
+xmp_first first level vddl vddl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_first first level first_cut vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Wide, because mirror_out only reaches about 0.45 V at tt when the spike ends.
+xmn_first_cut first_cut mirror_out vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Holds first low by leakage while VDDL ramps and mirror_out is still at 0 V.
+xmn_first_leak first_cut vss vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* output buffer
-* The first inverter sees the slow y edge: its long PMOS limits the crowbar
-* current, and its short NMOS pulls yb down fast on the reset edge.
-xmn3 yb y vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmp3b yb y vddl vddl sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn5 z yb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmp5 z yb vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Drives a flop clock pin and its wire, about 10 fF, within 2.5 ns.
-xmn6 out z vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp6 out z vddl vddl sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* second inverter, minimum devices into the output inverter and the coupling capacitor
+xmp_second second first vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_second second first vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* output inverter
+* Minimum devices drive the flop clock pin and 5 fF of wire within 0.5 ns at slow.
+xmp_out out second vddl vddl sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_out out second vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* power-up coupling
+* level and second follow VDDL up while every device is still off, so out stays low.
+xc_level level vddl cap_cmim w=1.2u l=1.2u
+xc_second second vddl cap_cmim w=1.2u l=1.2u
 
 * estimated wire loads
-cwy y vss 1f
-cwyb yb vss 0.5f
-cwz z vss 0.5f
-cwm1 m1 vss 0.5f
-cwcut cut vss 0.5f
+cw_mirror_out mirror_out vss 0.3f
+cw_wilson_out wilson_out vss 0.3f
+cw_level level vss 0.3f
+cw_first first vss 0.3f
+cw_second second vss 0.3f
 
-.ends
+.ends level_shifter

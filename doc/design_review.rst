@@ -122,3 +122,68 @@ Before any design work, four reviews with no part in the plan read the specifica
      - After a long silence, the first packets only move ``vp`` a little, so a short burst does not reach the next layer. At tt, ten spikes after 40 ms of silence deliver 0.33 fC to dendrite A in 140 us, 1% of the g(W) rule.
      - Open. The suggested clamp of ``vp`` to a replica level needs a reference into the axon, which its ports do not carry yet.
      - axon_alone bench (``burst_pct``), the row ``burst`` of the project's own configuration.
+
+Review of the revision after the first cut
+------------------------------------------
+
+The first cut failed at slow and fast, and the threshold and spike-ending scheme changed. A review with no part in the revision read the specification, the revised plan and the first-cut cells, ran single-device checks and two small sketches, and found the cases RB1 to RB10. The table gives each case with the design's fix and the bench or row of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RB1
+     - high
+     - A two-way lift of ``vk`` returns the bootstrap to ``out`` within a microsecond at slow, so the soma latches.
+     - ``vk`` is bootstrapped by C_K (about 30 fF against 10 fF of gates) from ``k``. The floor is a PMOS diode from ``k``, off while ``vk`` is above ``k``. The return switch is off from the rise of ``out`` to the fall of ``k``. No p+ diffusion on ``vk`` sees a VDDL level.
+     - soma bench: ``vk_over_out_mv``, ``vk_above_vddn_mv`` (forward bias of the p+ junctions on ``vk``) and ``vk_min_mv`` (the n+ junctions are forward-biased only below 0), ``sink_peak_na`` (row ``spike_end_sink``, at least 2 nA at slow) and ``bleed_pa`` (row ``bootstrap_bleed``, at most 20 pA at slow).
+   * - RB2
+     - high
+     - While VDDN ramps slowly with the input present, ``out`` follows the ramp and nothing bootstraps ``vk``, so the soma latches at slow.
+     - A VDDL-level ``reset`` input holds ``mem`` low through a four-stack NMOS (about 8 uA at slow) until VDDN is up.
+     - soma_ramp and soma_ramp_long benches (rows ``slow_ramp`` and ``slow_ramp_long`` at every corner), soma bench ``reset_sink_na`` (row ``edge_free_sink``).
+   * - RB3
+     - high
+     - At fast the four-stack replica sits at 32 mV, and off branches cut by source switches alone leave a ratio of code 7 to code 0 near 2 to 3.
+     - An off branch opens two drain and two source switches and is lifted to VDDN, so its drain switches see ``mem`` as their source.
+     - threshold bench at every corner (``off_leak_pa``, rows ``threshold_ratio`` and ``threshold_ratio_plan``); soma bench ``rest_margin_mv`` and ``rest_margin7_mv``.
+   * - RB4
+     - high
+     - A clamp of ``vp`` at a tenth of the firing current gives a burst only 26% of ten steady packets.
+     - The axon compares ``vp`` with a replica level biased from ``ibias`` and fires a second charge pump at each spike while ``vp`` is above it.
+     - axon_alone bench (row ``burst`` at every corner), spikes bench settled check.
+   * - RB5
+     - medium
+     - A silent code-7 dendrite carries 51 pA at fast, mostly gate tunnelling of on switches at 1.32 V.
+     - The code switches moved to the unit sources, so their tunnelling returns to VDDN, and the mux switches are driven from a lowered select level.
+     - axon_alone ``silent_pa``; quiet bench ``load_rest_mv`` and ``spikes`` (row ``quiet``).
+   * - RB6
+     - high
+     - An off branch with only its source lifted turns on when ``vk`` is bootstrapped, and at rest it lifts ``mem``.
+     - The drain switches of an off branch stay open while its top is lifted to VDDN, so the branch never reaches ``mem``.
+     - soma bench ``q_spike_fc`` and ``q_spike_c7_fc`` (VDDN charge a spike by code), ``rest_margin_mv`` and ``rest_margin7_mv``.
+   * - RB7
+     - high
+     - Without a refractory element the spike ends as soon as ``mem`` dips below the trip, and the fast rate runs away.
+     - ``vk`` falls two gate delays after ``out``, and the kick capacitor pulls ``mem`` down by about 0.4 VDDN when ``out`` falls.
+     - soma bench ``reset_depth_pct`` (row ``reset_depth``, at most a third of the trip at every corner), ``rate_khz``.
+   * - RB8
+     - high
+     - At slow ``vk`` needs over 0.3 ms to settle after power-up, so an early input latches the first spike.
+     - ``reset`` also lifts ``vk`` to VDDN, and the replica pulls it down to rest within tens of microseconds.
+     - soma_ramp benches and the quiet bench at slow, with the input present from the start.
+   * - RB9
+     - medium
+     - A return switch gated at VDDN leaves ``vk`` 31 mV below the replica at slow.
+     - The return switch is complementary.
+     - threshold bench ``vk_offset_mv`` at every corner.
+   * - RB10
+     - medium
+     - The ratio of fast to slow rate cannot meet a 10 to 150 kHz window.
+     - The rate window is at least 8 kHz at slow and at most 250 kHz at fast (450 kHz at 0.9 nA).
+     - soma bench ``rate_khz`` and ``rate_09_khz`` (rows ``rate_slow``, ``rate_fast`` and ``rate_fast_high_input``).

@@ -73,5 +73,35 @@ set seen [counter_read::pulses $times $spike 0.15 2e-6 8e-6]
 report pulses_in_span [expr {$seen == 3}] "counted $seen, expected 3"
 expect_error pulses_empty {counter_read::pulses {} {} 0.15 0 1}
 
+# Co-simulate five spikes and read them back, with one shift clock edge pausing just below
+# half VDDL. A bridge that sends X there clocks the RTL twice and reads 10.
+puts "co-simulated readout through d_cosim"
+set root [file dirname $here]
+set work [file join $root build tests counter_read]
+file delete -force $work
+file mkdir [file join $work sim]
+set config [file join $work counter_plateau.toml]
+set channel [open $config w]
+puts $channel "include = \"signoff/neuron.limits.toml\"\n"
+puts $channel "\[library\]\ncells = \[\"level_shifter\"\]\nschematic = \"cells/{cell}.spice\"\n"
+puts $channel "\[spice\]\noptions = \"reltol=1e-4 method=gear abstol=1e-15 chgtol=1e-17\"\n"
+puts $channel "\[\[bench\]\]\nname = \"counter_plateau\"\ndeck = \"tests/cases/counter_plateau.sp\""
+close $channel
+cd $root
+if {[catch {exec signoff sim $config counter_plateau --corner tt -j 1 --out [file join $work sim] 2>@1} output]} {
+    report cosim_plateau_edge 0 "signoff sim failed: [string map {\n { }} $output]"
+} elseif {[catch {
+    set table [measure::read_table [file join $work sim spec counter_plateau tt counter_plateau.data]]
+    set times [measure::column $table time]
+    set supply [lindex [measure::column $table v(vddl)] end]
+    set count [counter_read::count $times [measure::column $table v(clk)] \
+        [measure::column $table v(shift)] [measure::column $table v(sdo)] $supply]
+    set seen [counter_read::pulses $times [measure::column $table v(spike)] [expr {0.5 * $supply}] 20.25e-6 30.25e-6]
+} message]} {
+    report cosim_plateau_edge 0 "raised: $message"
+} else {
+    report cosim_plateau_edge [expr {$count == 5 && $seen == 5}] "read $count for $seen spikes, expected 5 for 5"
+}
+
 puts "[expr {$total_cases - $failures}] passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -7,7 +7,7 @@ source [file join $project_root benches crosstalk.tcl]
 # Build a dendrite current with a ripple each spike, a step of the given ratio and a decaying kick
 proc synthetic {ratio kick} {
     set period 14e-6
-    set step 2.2e-3
+    set step 2.0e-3
     set stop 4.4e-3
     set times {}
     set values {}

@@ -58,3 +58,26 @@ proc run_post {post path} {
     }
     return [list $code $figures $output]
 }
+
+# Run the post script in ::post on a record folder, as signoff would
+proc run_record {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    return [run_post $::post $folder]
+}
+
+proc expect_figures {name folder expected} {
+    lassign [run_record $folder] code figures output
+    if {$code != 0} {
+        puts "FAIL $name: post failed: [string map {\n { }} $output]"
+        return
+    }
+    dict for {figure value} $expected {
+        if {![dict exists $figures $figure] || !near([dict get $figures $figure], $value, 1e-3)} {
+            set got [expr {[dict exists $figures $figure] ? [dict get $figures $figure] : "missing"}]
+            puts "FAIL $name: $figure = $got, expected $value"
+            return
+        }
+    }
+    puts "PASS $name"
+}
+

@@ -1,67 +1,42 @@
-ideal integrate-and-fire copies with known thresholds
+* ideal integrate-and-fire cells with known thresholds
 
-* supply seen by the search, and a known 1.5 pA off-branch leak
-vddn vddn 0 pwl(0 0 10u 0.3)
-vleak memleak 0 pwl(0 0 10u 0.15)
-rleak memleak 0 100g
+* Each copy's threshold is its sink current between 0.1 V and the trip: 38.5 pA in the
+* soma, 25, 60 and 140 pA in the bank's three branches, and 1.5 pA of off-branch leakage,
+* so codes 0 to 7 give 40, 65, 100, 125, 180, 205, 240 and 265 pA once vk has settled.
+* Below 0.1 V the sink falls off, so a copy at 1.05 fires well inside its trial.
 
-.param iin0=100p iin1=100p iin2=100p iin3=100p iin4=100p iin5=100p iin6=100p iin7=100p
-.param ith0=37p ith1=61p ith2=95p ith3=140p ith4=178p ith5=222p ith6=263p ith7=301p
-.model reset sw vt=0.11 vh=0.09 ron=1e10 roff=1e18
+.model fire sw vt=0.085 vh=0.075 ron=1e7 roff=1e18
+.model clear sw vt=0.6 vh=0.1 ron=1e6 roff=1e18
 
-* each copy: 1 fF membrane, a sink that saturates at ith, a reset switch from 0.2 V to 0.02 V
-iin0 0 feed0 pwl(0 0 100u 0 110u {iin0})
-vin0 feed0 mem0 0
-cm0 mem0 0 1f
-bsink0 mem0 0 i = {ith0}*(1-exp(-max(v(mem0),0)/0.01))
-s0 mem0 0 mem0 0 reset
-bout0 out0 0 v = 0.3*(1+tanh((v(mem0)-0.15)/0.005))/2
+* soma with a 20 fF membrane, trip at 0.15 V, reset from 0.16 V to 0.01 V
+.subckt soma mem out out_b vk ibias reset vddn vss
+cm mem vss 20f
+bsink mem vss i = 38.5p*v(vk)/0.122*(1 - exp(-max(v(mem), 0)/0.01))*min(1, 0.9 + v(mem))
+bsense sense vss v = v(vddn)*(1 - tanh((v(mem) - 0.15)/0.005))/2
+bout out vss v = v(vddn) - v(sense)
+bout_b out_b vss v = v(sense)
+sfire mem vss mem vss fire
+sreset mem vss reset vss clear
 
-iin1 0 feed1 pwl(0 0 100u 0 110u {iin1})
-vin1 feed1 mem1 0
-cm1 mem1 0 1f
-bsink1 mem1 0 i = {ith1}*(1-exp(-max(v(mem1),0)/0.01))
-s1 mem1 0 mem1 0 reset
-bout1 out1 0 v = 0.3*(1+tanh((v(mem1)-0.15)/0.005))/2
+* vk rests 2 mV above ibias with a 30 us time constant, at vddn while reset is high
+bvk drive vss v = v(reset) > 0.6 ? v(vddn) : v(ibias) + 2m
+rvk drive vk 1meg
+cvk vk vss 30p
+.ends soma
 
-iin2 0 feed2 pwl(0 0 100u 0 110u {iin2})
-vin2 feed2 mem2 0
-cm2 mem2 0 1f
-bsink2 mem2 0 i = {ith2}*(1-exp(-max(v(mem2),0)/0.01))
-s2 mem2 0 mem2 0 reset
-bout2 out2 0 v = 0.3*(1+tanh((v(mem2)-0.15)/0.005))/2
+.subckt threshold_bank mem vk thr0 thr1 thr2 vddn vss
+bsink mem vss i = ((v(thr0) > 0.6 ? 25p : 0) + (v(thr1) > 0.6 ? 60p : 0) + (v(thr2) > 0.6 ? 140p : 0))
++ *v(vk)/0.122*(1 - exp(-max(v(mem), 0)/0.01))*min(1, 0.9 + v(mem))
++ + 1.5p*(1 - exp(-max(v(mem), 0)/0.01))*min(1, 0.9 + v(mem))
+.ends threshold_bank
 
-iin3 0 feed3 pwl(0 0 100u 0 110u {iin3})
-vin3 feed3 mem3 0
-cm3 mem3 0 1f
-bsink3 mem3 0 i = {ith3}*(1-exp(-max(v(mem3),0)/0.01))
-s3 mem3 0 mem3 0 reset
-bout3 out3 0 v = 0.3*(1+tanh((v(mem3)-0.15)/0.005))/2
+* bench mirror 1% above its setting with 3 pA at zero input
+.subckt input_source out rail vss iin=0.5n tramp=10u tstart=0 tstop=1
+iref rail out pwl(0 0 {tstart} 0 {tstart+tramp} {1.01*iin} {tstop} {1.01*iin} {tstop+tramp} 0)
+ioffset rail out 3p
+.ends input_source
 
-iin4 0 feed4 pwl(0 0 100u 0 110u {iin4})
-vin4 feed4 mem4 0
-cm4 mem4 0 1f
-bsink4 mem4 0 i = {ith4}*(1-exp(-max(v(mem4),0)/0.01))
-s4 mem4 0 mem4 0 reset
-bout4 out4 0 v = 0.3*(1+tanh((v(mem4)-0.15)/0.005))/2
-
-iin5 0 feed5 pwl(0 0 100u 0 110u {iin5})
-vin5 feed5 mem5 0
-cm5 mem5 0 1f
-bsink5 mem5 0 i = {ith5}*(1-exp(-max(v(mem5),0)/0.01))
-s5 mem5 0 mem5 0 reset
-bout5 out5 0 v = 0.3*(1+tanh((v(mem5)-0.15)/0.005))/2
-
-iin6 0 feed6 pwl(0 0 100u 0 110u {iin6})
-vin6 feed6 mem6 0
-cm6 mem6 0 1f
-bsink6 mem6 0 i = {ith6}*(1-exp(-max(v(mem6),0)/0.01))
-s6 mem6 0 mem6 0 reset
-bout6 out6 0 v = 0.3*(1+tanh((v(mem6)-0.15)/0.005))/2
-
-iin7 0 feed7 pwl(0 0 100u 0 110u {iin7})
-vin7 feed7 mem7 0
-cm7 mem7 0 1f
-bsink7 mem7 0 i = {ith7}*(1-exp(-max(v(mem7),0)/0.01))
-s7 mem7 0 mem7 0 reset
-bout7 out7 0 v = 0.3*(1+tanh((v(mem7)-0.15)/0.005))/2
+* reference at 0.4 vddn
+.subckt bias_source out vddn vss iref=40p tramp=10u
+bref out vss v = 0.4*v(vddn)
+.ends bias_source

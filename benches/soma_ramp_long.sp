@@ -1,0 +1,7 @@
+soma on a 50 ms vddn ramp
+.include cells/soma.spice
+.include cells/threshold_bank.spice
+.include benches/bench_cells.spice
+.param t_ramp=50m
+.include benches/soma_ramp_body.spice
+.end

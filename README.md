@@ -57,11 +57,11 @@ Figures from the run of .ci/run in a clean clone of commit 0dbabac on 2026-12-23
 
 ## Design
 
-The soma holds the membrane charge on a MIM capacitor. An inverter senses the membrane and a long PMOS feeds back from VDDN, so the membrane snaps to VDDN once it passes the inverter's trip point. The discharge transistor MN_K then ends the spike. Its gate node `vk` rests at the gate voltage of a diode-connected replica of one MN_K unit, which carries the 40 pA reference from `ibias`, so at code k the bank sinks (k+1) times the reference. During a spike a long PMOS charges C_K from the spike output, which turns MN_K fully on. This DC path ends the spike even when the supply ramps slowly, where a coupling capacitor alone would leave the soma latched high.
+The soma holds the membrane charge on a MIM capacitor. An inverter senses the membrane, and a PMOS pair feeds back from VDDN until the spike output `out` rises. The discharge transistor MN_K ends the spike with a gate drive beyond VDDN: two gate delays after `out` rises, a MIM capacitor lifts `vk`, the gate of every MN_K unit, above VDDN, because at the slow corner an lv NMOS with only VDDN on its gate carries less than the input current. `vk` stays lifted for two gate delays after `out` falls, and a kick capacitor from `out` pulls the membrane down on that edge, so every spike resets the membrane deep and removes a charge set by capacitor ratios. Between spikes `vk` rests at the gate voltage of a four-stack replica of the MN_K unit, which carries the 40 pA reference from `ibias`, so at code k the bank sinks (k+1) times the reference wherever the replica has headroom. Off branches of the bank open their drain and source switches and are lifted to VDDN, so they stay off both at rest and while `vk` is bootstrapped. The `reset` input holds the membrane low while VDDN ramps, which is the spike end that needs no edge.
 
-The axon buffers the spike and draws a charge packet out of `vp`, the gate of the diode-connected mirror M3 (four units). The packet comes from a 5 fF MIM capacitor that is reset to vss, joined to `vp` and then pumped down by VDDN, so `vp` may go below vss where M3 needs the whole supply. M3 restores `vp` with the mirror time constant, and each dendrite unit on `vp` copies the M3 current into its load. Units are 0.2/20 um lv PMOS, each its own instance, placed common-centroid with dummies. Every path that can leak out of `vp` or into `test_o` is a T-switch whose middle node is held at VDDN while it is off, so its leakage flows into `vp` rather than out of it.
+The axon buffers the spike and draws a charge packet out of `vp`, the gate of the diode-connected mirror M3 (four units). The packet comes from a MIM capacitor that is reset to vss, joined to `vp` and then pumped down by VDDN, so `vp` may go below vss where M3 needs the whole supply. After a silence `vp` drifts towards VDDN, so at each spike a comparator against a replica level biased from `ibias` fires a second, larger pump while `vp` is above that level. M3 restores `vp` with the mirror time constant, and each dendrite unit on `vp` copies the M3 current into its load. Units are 0.2/20 um lv PMOS, each its own instance, placed common-centroid with dummies, and each bit's code switch sits at the unit sources, so its gate tunnelling never reaches the load. Every path that can leak out of `vp` or into `test_o` is a T-switch whose middle node is held at VDDN while it is off.
 
-The level shifter pulls its internal node down directly with the spike and resets it with a mirror of the `spike_b` current that is cut once the node is back high, so it draws only leakage in either state. The axon makes `spike_b` as the NOR of its own input and `spike`, so the two inputs of the level shifter are never high together and its set and reset paths never fight. The counter synchronises a toggle of the spike to the 2 MHz bench clock and counts the toggles inside the synchronised window. Its read-out sequence is in `rtl/spike_counter.md`.
+The level shifter is a current-limited Wilson current mirror after "A Subthreshold to Above-Threshold Level Shifter Comprising a Wilson Current Mirror" (IEEE Transactions on Circuits and Systems II, 2010). The spike charges the Wilson node at its own current, which turns off the pull-up of a level node, and the first inverter of the output buffer is current-limited, so neither steady state draws more than leakage. The axon makes `spike_b` as the NOR of its own input and `spike`, so the set and reset paths never fight. The counter synchronises a toggle of the spike to the 2 MHz bench clock and counts the toggles inside the synchronised window. Its read-out sequence is in `rtl/spike_counter.md`.
 
 Design failures met on the way, each with its cause and fix, are in `doc/notes/`. The review of the plan, with the bench or test that covers each case, is in `doc/design_review.rst`.
 
@@ -73,13 +73,15 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 |---|---|
 | `make sim` | Builds the counter and runs the whole neuron at typical (the spikes bench), printing the rate, the counter's error, the energy a spike and the next-stage soma's spikes. |
 | `make test` | Builds everything from source, runs the known-answer tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. |
+| `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. |
 
 ## Ports
 
 | Port | Supply | Function |
 |---|---|---|
 | `in` | VDDN | membrane, input current from the pixel cluster |
-| `ibias` | VDDN | 40 pA threshold reference, sourced into the pin and carried by the replica of MN_K |
+| `ibias` | VDDN | 40 pA threshold reference, sourced into the pin and carried by the replica of MN_K; the axon also takes its voltage for the clamp of `vp` |
+| `reset` | VDDL | high holds the membrane at vss and lifts `vk`; hold it high until VDDN is up and for at least 50 us after, then release it |
 | `thr0` to `thr2` | VDDL | threshold code, bit i weighs 2^i |
 | `wa0` to `wc2` | VDDL | weight codes of dendrites A, B and C |
 | `den_a`, `den_b`, `den_c` | VDDN | dendrite outputs, each into a next-layer membrane |

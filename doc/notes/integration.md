@@ -35,3 +35,17 @@ A whole neuron at tt took 620 to 840 time steps a spike, and the power deck with
 The power bench simulates the routed counter as 131 standard cells, 1254 transistors, beside the neuron's few hundred. Every Newton iteration evaluates all of them, so an iteration costs 7.8 ms against 0.9 ms for the neuron alone, and each spike period takes about 900 accepted time steps at reltol 1e-4, 250 more than without the counter. The bench's deck run to 1.8 ms at reltol 1e-4 (`signoff sim`, tt) took 52 min.
 
 The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck sets reltol to 3e-4 for itself, and the bench then takes about 15 min. The 0.8 ms bench read 30.190 nW in all, against 30.193 nW over 1.5 to 1.8 ms of the 1.8 ms run at reltol 1e-4, and without the counter the two settings agreed within 0.4% on every figure (total 4.239 against 4.226 nW). A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
+
+## Tolerances of the whole-neuron decks after the redesign
+
+With the redesigned soma, axon and level shifter, the spikes deck at tt ran over 40 CPU-minutes at the project's `reltol=1e-4 method=gear` and was stopped (working run on the schematic). A run of the same deck at fast to 0.3 ms took 4.2 CPU-minutes and 27 200 time points, of which 20 900 were steps below 1 ns, nearly all within a few ns of a level-shifter edge, where the VDDL nodes swing 1.3 V in about 0.2 ns. Removing the level shifter's pulsed helpers saved only 9% there and broke its edge at slow (3.5 ns), so they stay.
+
+`reltol=1e-3 method=trap` reproduced the tt figures (41 spikes, count exact, 14 next-stage spikes, 10.35 fJ) in about 12 CPU-minutes, but stopped with "timestep too small" at slow (1.28 ms) and fast (0.13 ms), first on the bench input mirror's gate node and, after that node got 10 fF, elsewhere. `reltol=1e-3 method=gear` ran at slow (6 spikes, count exact, one next-stage spike) but stopped at fast at 0.239 ms and took longer than trapezoidal integration at tt. The spikes, crosstalk and axon_alone decks therefore set `reltol=3e-4` for themselves, which took 3.0 CPU-minutes for the same 0.3 ms at fast. Their CPU against the budgets is in `doc/bench_cpu.md`.
+
+## A DC sweep inside a whole-neuron deck
+
+The quiet bench took its trip voltage from a DC sweep of a spare soma. With the whole neuron in the deck, every sweep point at slow fell back through gmin and source stepping to a transient operating point, and the deck ran over 11 CPU-minutes instead of 15 s. The DC trip and the rest margins now come from the soma bench, which holds the soma alone, and the quiet bench prints the resting levels of the membrane and of dendrite A's load.
+
+## The bench input mirror's gate stopped whole-neuron runs
+
+With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror (tt at 1.01 ms, slow at 0.59 ms, fast at 0.18 ms). Before the reference current starts and after it stops, that node is held only by the subthreshold tail of the diode. The gate now has 10 fF and 100 GOhm to its rail and the mirror output 1 MOhm of source resistance. The crosstalk deck at slow then ran past 1.2 ms, but at fast it still stopped at 0.183 ms, in a quiet part of the period where the membrane was rising slowly, so the gate node was not the cause there. That case is open in `signoff/pending`.

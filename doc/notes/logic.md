@@ -1,30 +1,8 @@
-# Logic family: level shifter and spike counter
+# Spike counter and co-simulation
 
 ## Level shifter
 
-The level shifter lifts the axon's spike (0.27 to 0.33 V) to the logic supply (1.08 to 1.32 V) for the counter's spike input. The spike pulls an internal node y down directly through one long-channel NMOS, so the rising output edge needs no mirror. When the spike ends, spike_b drives a PMOS mirror of ratio 3 that pulls y back up. That mirror is enabled by a cut node that rises as y falls and drops again, at the pace of the spike_b current, once y is back high. Neither steady state draws more than leakage.
-
-The two inputs must never be high together, because the reset mirror then fights the set device. The axon therefore makes spike_b as the NOR of its own input and spike, so spike_b falls one stage before spike rises and rises one stage after spike falls.
-
-At rest and through power-up, a mirror of the off current of an NMOS three times as wide as the input device holds y high. It tracks the input device's own leakage over every corner, so it wins over leakage and never over a spike. A three-inverter buffer follows. Its first inverter has a long PMOS to limit the crowbar current while y moves slowly, and its last stage drives the flop clock pin and its wire (about 10 fF) within the standard cells' 2.5 ns transition.
-
-### Results
-
-Schematic, `level_shifter` bench, 3 us pulses through a soma-like inverter into the axon, which drives the level shifter, loaded by the clock inverter of sg13g2_dfrbp_1 and 5 fF of wire. The energy is taken over one 10 us period with the rest current subtracted. The tt and fast columns are from `signoff sim signoff/neuron.toml level_shifter` on 2026-12-23 with the axon's NOR for spike_b, and the other column is from the earlier axon-like drivers.
-
-| Figure | tt | slow | fast | fast, VDDN 0.27 V |
-|---|---|---|---|---|
-| delay_us (limit 0.2 at tt, 0.45 worst) | 0.072 | no output | 0.0059 | 0.012 |
-| edge_ns (limit 2.5) | 0.2 | no output | 0.2 | 0.1 |
-| fall_ns | 0.2 | no output | 0.1 | 0.1 |
-| energy_fj (limit 60) | 61.0 | | 105 | 120 |
-| static_pa | 314 | | 12760 | 12760 |
-| startup_pct, after VDDL is up (limit 10) | 0.0001 | | 0.0004 | 0.0004 |
-| startup_ramp_pct, during the VDDL ramp | 10.2 | | 5.4 | 5.3 |
-
-At fast the energy exceeds 60 fJ because leakage flows for the whole 3 us spike: the keeper's full current and the reset mirror's copy of the spike_b device's off current together reach about 10 nA at ff and 70 C. During the VDDL ramp, below about 0.5 V, every device is off and the nodes divide capacitively, which gives the ramp peaks above. Once VDDL is up the spike line stays at microvolts.
-
-At slow the bench's soma-like inverter lifts the axon's input by only about 0.1 V a microsecond at ss, 0 C and 0.27 V, so the spike line does not reach the set device's threshold within the 3 us pulse and the output never switches. A pulse of fixed width belongs to one corner, and the bench still has to be driven by a soma at slow. With the earlier drivers and 10 us pulses (a run outside the bench) the output switched 2.0 us after the input's midpoint, with a 1.7 ns edge and 78 fJ over a 20 us period.
+The level shifter is a current-limited Wilson-mirror cell, described with its results and design failures in `doc/notes/level_shifter.md`. The earlier cut-mirror cell, whose results stood here, was replaced because the specification names the Wilson-mirror circuit and because it drew 195 fJ a spike from VDDL in the whole neuron while its inputs overlapped.
 
 ## Spike counter
 
@@ -64,3 +42,4 @@ At slow the level shifter does not switch, as in its own bench.
 | The testbench's reference at first dropped a spike that rose in the same clock period as the window, and 12 checks failed on a correct design. | The reference cleared its queue at the window's rise. | The reference keeps spikes whose first clock edge is the window's. | `spike_counter_tb` |
 | Yosys `check` reported sdo undriven. | The library cells were unknown to it, so their output pins had no direction. | Read the Liberty file as black boxes first. | `rtl/synth.tcl` |
 | The idle deck stopped with 'timestep too small' on clk, and took 4 minutes with a 10 ns step. | Input lines with only 1 kOhm and a gate on them, and a maximum step of 10 ns over 200 us. | 10 fF on each line and a 0.1 us step; 35 s. | `counter_idle`, tt |
+| With KLU the co-simulated counter read 56 for 28 spikes in the spikes bench at tt (schematic), its sdo one clock early through the shift-out, while every analog figure was unchanged. | The bridge sent X for a line between 0.599 and 0.601 V. Where an analog time point fell inside that band on a rising clock edge, Icarus received 0 to X and X to 1 in two different 10 ns ticks. Both are posedges, so the RTL shifted twice on one edge. Which edges are hit depends on the time steps and so on the solver. In two spikes runs at tt with the RTL's inputs traced, 3 of 1124 rising clock edges went through X with the default solver and 7 with KLU, none of them in the shift-out, and both read 28. | The bridge samples every line at exactly half VDDL, with no undefined band. The `counter_plateau` case of the counter read-out test holds the second shift edge 0.5 mV below half VDDL for 30 ns. It reads 5 for 5 spikes, and 10 with the old bridge. With the fix, the two traced spikes runs at tt sent no X on any line and read 28 (count_error 0) with both solvers. | `spikes`, tt, with and without KLU; `counter_plateau` |
