@@ -7,15 +7,9 @@
 .subckt input_source out rail vss iin=0.5n tramp=10u tstart=0 tstop=1
 iref gate vss pwl(0 0 {tstart} 0 {tstart+tramp} {iin} {tstop} {iin} {tstop+tramp} 0)
 xdiode gate gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xout drain gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* The gate gets its wire capacitance and 100 GOhm to the rail, and the output passes
-* 1 MOhm of source resistance. Without them the gate is held by nothing but the diode's
-* subthreshold tail whenever the reference is off, and whole-neuron runs stopped with
-* "timestep too small" on the gate. The 100 GOhm takes about 2 pA (0.4% at 0.5 nA) and
-* the 1 MOhm drops 0.5 mV.
+xout out gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The ideal reference drives only two gates, so the gate gets its wire capacitance.
 cgate gate rail 10f
-rgate gate rail 100g
-rout drain out 1meg
 .ends input_source
 
 * bias reference

@@ -20,7 +20,7 @@ creset reset 0 10f
 
 * copy a: code 0, 0.5 nA from a mirror on vddn
 vina feeda mema 0
-xina feeda rail 0 input_source iin=0.5n tstart=100u tstop=0.8m
+xina feeda rail 0 input_source iin=0.5n tstart=100u tstop=1.1m
 xsomaa mema outa outba vka ibiasa reset vddna 0 soma
 xbanka mema vka 0 0 0 vddna 0 threshold_bank
 xbiasa ibiasa rail 0 bias_source
@@ -41,7 +41,7 @@ caxonb outb 0 2f
 
 * copy c: code 7, 0.9 nA, the narrowest spike
 vinc feedc memc 0
-xinc feedc rail 0 input_source iin=0.9n tstart=100u tstop=0.8m
+xinc feedc rail 0 input_source iin=0.9n tstart=100u tstop=1.1m
 xsomac memc outc outbc vkc ibc reset vddnc 0 soma
 xbankc memc vkc thr thr thr vddnc 0 threshold_bank
 xbiasc ibc rail 0 bias_source
@@ -49,7 +49,7 @@ caxonc outc 0 2f
 
 * copy d: code 0, 0.9 nA
 vind feedd memd 0
-xind feedd rail 0 input_source iin=0.9n tstart=100u tstop=0.8m
+xind feedd rail 0 input_source iin=0.9n tstart=100u tstop=1.1m
 xsomad memd outd outbd vkd ibd reset vddnd 0 soma
 xbankd memd vkd 0 0 0 vddnd 0 threshold_bank
 xbiasd ibd rail 0 bias_source
@@ -96,7 +96,7 @@ set tripv = "$&tripdc"
 alter vprobe dc = $&tripdc
 alter vprobeg dc = $&tripdc
 
-tran 0.2u 1.0m 0 1u
+tran 0.2u 1.2m 0 1u
 let half = 0.5*vecmax(v(vddna))
 
 * rate, width, energy and reset depth over five periods at 0.5 nA, code 0
@@ -128,9 +128,9 @@ print rate_khz width_us energy_fj input_na trip_mv reset_depth_pct vk_over_out_m
 print vk_above_vddn_mv vk_min_mv ibias_swing_mv
 
 * rest at zero input, codes 0 and 7
-meas tran restsupply avg i(vddnb) from=0.6m to=0.8m
-meas tran rest0 avg v(memb) from=0.6m to=0.8m
-meas tran rest7 avg v(meme) from=0.6m to=0.8m
+meas tran restsupply avg i(vddnb) from=0.9m to=1.1m
+meas tran rest0 avg v(memb) from=0.9m to=1.1m
+meas tran rest7 avg v(meme) from=0.9m to=1.1m
 let static_pa = -restsupply*1e12
 let rest_margin_mv = ($tripv - rest0)*1e3
 let rest_margin7_mv = ($tripv - rest7)*1e3
@@ -152,9 +152,9 @@ let input_09_na = inputd*1e9
 print width_c7_us q_spike_fc q_spike_c7_fc rate_09_khz input_09_na
 
 * edge-free path: sink of the reset stack with mem at the probe level
-meas tran resetsink avg i(vmemg) from=0.6m to=0.8m
+meas tran resetsink avg i(vmemg) from=0.9m to=1.1m
 let reset_sink_na = resetsink*1e9
-meas tran bleed avg i(vvkh) from=0.6m to=0.8m
+meas tran bleed avg i(vvkh) from=0.9m to=1.1m
 let bleed_pa = -bleed*1e12
 print reset_sink_na bleed_pa
 .endc

@@ -6,7 +6,8 @@ tsuru-dendrite spikes: code 0, 0.5 nA, weights 7, counter co-simulated
 .model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
 
 * window and shift edges fall on falling clock edges, halfway between the rising edges that
-* sample them; the window opens after a settle of five mirror time constants at slow
+* sample them. The window opens 2 ms after the input starts, about four mirror time
+* constants at slow, and the settled check voids a run whose dendrite A still drifts.
 .param t_window=2.1m t_close=2.7m t_shift=2.703m t_shift_end=2.709m
 
 * supplies, logic first

@@ -46,6 +46,6 @@ With the redesigned soma, axon and level shifter, the spikes deck at tt ran over
 
 The quiet bench took its trip voltage from a DC sweep of a spare soma. With the whole neuron in the deck, every sweep point at slow fell back through gmin and source stepping to a transient operating point, and the deck ran over 11 CPU-minutes instead of 15 s. The DC trip and the rest margins now come from the soma bench, which holds the soma alone, and the quiet bench prints the resting levels of the membrane and of dendrite A's load.
 
-## The bench input mirror's gate stopped whole-neuron runs
+## The bench input mirror's gate and the crosstalk deck
 
-With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror (tt at 1.01 ms, slow at 0.59 ms, fast at 0.18 ms). Before the reference current starts and after it stops, that node is held only by the subthreshold tail of the diode. The gate now has 10 fF and 100 GOhm to its rail and the mirror output 1 MOhm of source resistance. The crosstalk deck at slow then ran past 1.2 ms, but at fast it still stopped at 0.183 ms, in a quiet part of the period where the membrane was rising slowly, so the gate node was not the cause there. That case is open in `signoff/pending`.
+With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror. Giving that gate 100 GOhm to its rail and the mirror output 1 MOhm of source resistance let a 1.2 ms crosstalk run at slow finish, but at fast it still stopped at 0.183 ms in a quiet part of the period, where the membrane was rising slowly, so the gate node was not the cause there. In the clean-clone run of 11d8c6f the same change voided quiet at tt (stopped at its last time point), the level shifter at slow and, by moving the soma's fifth spike past the end of its window, the soma bench at slow. The resistors were taken out again, and quiet at tt and fast and the level shifter at slow then met their rows in runs of the bench alone. The gate keeps its 10 fF of wire capacitance. The crosstalk case is open in `signoff/pending`.
