@@ -18,7 +18,7 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads its 41 spikes exactly, dendrite A at code 7 fires the next-stage soma 15 times and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (6 spikes, counted exactly, one next-stage spike, 8.4 fJ). The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 85% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
 
-That run also shows what is still open, and each item stands in `signoff/pending`. The spikes deck at fast ran past its 60-minute limit, so fires, count, energy and function have no figure there. The crosstalk deck stops with "timestep too small" at every corner. Three runs (quiet at tt, the level shifter at slow and the soma bench at slow) were voided by a change of the bench input mirror that was made just before that run. It has since been taken back, and quiet at tt and fast, the level shifter at slow and the soma bench at slow, with its window lengthened, then met their rows in runs of each bench alone (schematic). Every other figure is met. The run is of commit 11d8c6f, and the later commits change the pending list, the bench input mirror, the soma bench's window and the documents, none of which has had a clean-clone run yet.
+That run also shows what is still open, and each item stands in `signoff/pending`. The spikes deck at fast ran past its 60-minute limit, so fires, count, energy and function have no figure there. The crosstalk deck stops with "timestep too small" at every corner. Three more runs were voided: quiet at tt stopped with "timestep too small" at its last time point, and the level shifter and the soma bench at slow failed after a change of the bench input mirror made just before that run. The change has since been taken back, and quiet at tt and fast, the level shifter at slow and the soma bench at slow, with its window lengthened, then met their rows in runs of each bench alone (schematic). The quiet bench stopped at its last time point again at fs and 0 C in the crossings, so that stop is not explained yet. Every other figure is met. The run is of commit 11d8c6f, and the later commits change the pending list, the bench input mirror, the soma bench's window and the documents, none of which has had a clean-clone run yet.
 
 <!-- results: written by doc/results.tcl -->
 Figures from the run of .ci/run in a clean clone of commit 11d8c6f on 2026-12-23. A figure is what the bench printed in its nominal run at that corner, read from its logs. A row with mismatch samples shows signoff's own statistic over them, and at its other corners the bench's figure under its own name. "void" marks a run that signoff voided (for example for an ngspice error, a failed measure that other figures rest on, or a failed post script), whatever it printed. "no value" means the run printed no number for the figure, and "not run" means the bench has no run at that corner. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).

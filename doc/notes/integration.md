@@ -48,4 +48,4 @@ The quiet bench took its trip voltage from a DC sweep of a spare soma. With the 
 
 ## The bench input mirror's gate and the crosstalk deck
 
-With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror. Giving that gate 100 GOhm to its rail and the mirror output 1 MOhm of source resistance let a 1.2 ms crosstalk run at slow finish, but at fast it still stopped at 0.183 ms in a quiet part of the period, where the membrane was rising slowly, so the gate node was not the cause there. In the clean-clone run of 11d8c6f the same change voided quiet at tt (stopped at its last time point), the level shifter at slow and, by moving the soma's fifth spike past the end of its window, the soma bench at slow. The resistors were taken out again, and quiet at tt and fast and the level shifter at slow then met their rows in runs of the bench alone. The gate keeps its 10 fF of wire capacitance. The crosstalk case is open in `signoff/pending`.
+With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror. Giving that gate 100 GOhm to its rail and the mirror output 1 MOhm of source resistance let a 1.2 ms crosstalk run at slow finish, but at fast it still stopped at 0.183 ms in a quiet part of the period, where the membrane was rising slowly, so the gate node was not the cause there. In the clean-clone run of 11d8c6f the level shifter at slow stopped with "timestep too small", the soma bench at slow lost its fifth spike past the end of its window, and quiet at tt stopped at its very last time point. The resistors were taken out again and the soma bench's window lengthened, and quiet at tt and fast, the level shifter at slow and the soma bench at slow then met their rows in runs of each bench alone. The quiet bench stopped at its last time point again at fs and 0 C in the crossings without the resistors, so that stop has another cause, not found yet. The gate keeps its 10 fF of wire capacitance. The crosstalk case is open in `signoff/pending`.
