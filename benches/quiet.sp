@@ -56,8 +56,6 @@ xload_c den_c next_c reset rail_c 0 next_stage
 
 .control
 set num_threads=1
-
-
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) v(spike_l) v(next_a) v(next_b) v(next_c) v(in) v(den_a) i(vvddn) i(vmeter_in) v(vddn) v(vddl)
