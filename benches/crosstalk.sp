@@ -2,10 +2,12 @@ tsuru-dendrite crosstalk: A at 4 firing at 0.5 nA, B and C step from 0 to 7
 .include cells/neuron.spice
 .include benches/bench_cells.spice
 
-.param t_step=2.4m t_stop=4.7m
-* At 0.27 V the rate is near 10 kHz, so each window of 20 periods needs 2 ms.
-.param t_step_run={vdd < 0.285 ? 4.3m : t_step}
-.param t_stop_run={vdd < 0.285 ? 8.5m : t_stop}
+.param t_step=2.4m t_stop=4.8m
+* At 0.27 V the rate is near 10 kHz and the load on A fires about every 1.4 ms, so each
+* window, which holds three whole load periods where the load fires, needs about 4.5 ms
+* after the 2 ms settle.
+.param t_step_run={vdd < 0.285 ? 8.0m : t_step}
+.param t_stop_run={vdd < 0.285 ? 16.5m : t_stop}
 
 * supplies, logic first
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -62,10 +64,8 @@ xload_b den_b next_b reset rail_b 0 next_stage
 xload_c den_c next_c reset rail_c 0 next_stage
 
 .csparam stop_run={t_stop_run}
-* Relax reltol for this deck. The whole neuron takes steps of a few ps at every level-shifter
-* edge, and 1e-4 cost over 40 CPU-minutes at tt; trapezoidal integration at 1e-3 stops with
-* "timestep too small" at slow and fast.
-.option reltol=3e-4
+* The project's reltol of 1e-4: at 3e-4 the deck stopped with "timestep too small" at every
+* corner, also with a 200 ns step limit (integration notes, "A failed Newton step is not recovered").
 
 .control
 set num_threads=1

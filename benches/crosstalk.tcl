@@ -4,6 +4,29 @@ namespace eval crosstalk {
     variable periods 20
     variable settle_time 2.0e-3
     variable settle_limit_pct 2.0
+    variable load_periods 3
+}
+
+# The last neuron periods in [low, high): at least $periods of them, and where the load fires
+# often enough there, back to the start of its last $load_periods periods, so that the load's
+# own charge, which it moves through the meter at each of its spikes, falls in whole periods.
+proc crosstalk::last_window {edges load_edges low high name} {
+    variable periods
+    variable load_periods
+
+    set inside [measure::between $edges $low $high]
+    if {[llength $inside] < $periods + 1} {
+        error "only [llength $inside] spikes in the $name window, [expr {$periods + 1}] needed"
+    }
+    set window [lrange $inside end-$periods end]
+    set loads [measure::between $load_edges $low $high]
+    if {[llength $loads] > $load_periods} {
+        set first_load [lindex $loads end-$load_periods]
+        if {$first_load < [lindex $window 0]} {
+            set window [measure::between $inside $first_load $high]
+        }
+    }
+    return $window
 }
 
 # Mean of dendrite A before the step, just after it, and settled after it
@@ -12,23 +35,17 @@ proc crosstalk::figures {times values edges step stop {load_edges {}}} {
     variable settle_time
     variable settle_limit_pct
 
-    set before [measure::between $edges 0 $step]
+    # The before window follows the first settle, the settled one the settle after the step
+    set before [crosstalk::last_window $edges $load_edges $settle_time $step before]
     set after [measure::between $edges $step [expr {$stop + 1}]]
-    if {[llength $before] < $periods + 1} {
-        error "only [llength $before] spikes before the step, [expr {$periods + 1}] needed"
-    }
     if {[llength $after] < 2 * $periods + 2} {
         error "only [llength $after] spikes after the step"
     }
-    set before [lrange $before end-$periods end]
     set kick [lrange $after 0 $periods]
-    set settled [lrange $after end-$periods end]
-    if {[lindex $settled 0] < $step + $settle_time} {
-        error "the settled window starts [format %.0f [expr {([lindex $settled 0] - $step) * 1e6}]] us after the step, before the settling time"
-    }
+    set settled [crosstalk::last_window $edges $load_edges [expr {$step + $settle_time}] [expr {$stop + 1}] settled]
 
     # Bound each window by whole periods of the load where the load fires
-    set before [measure::whole_load_periods $before $load_edges 0 $step]
+    set before [measure::whole_load_periods $before $load_edges $settle_time $step]
     set kick [measure::whole_load_periods $kick $load_edges $step $stop]
     set settled [measure::whole_load_periods $settled $load_edges [expr {$step + $settle_time}] $stop]
 

@@ -5,10 +5,8 @@ source [file join $project_root benches measure.tcl]
 source [file join $project_root benches crosstalk.tcl]
 
 # Build a dendrite current with a ripple each spike, a step of the given ratio and a decaying kick
-proc synthetic {ratio kick} {
+proc synthetic {ratio kick {step 2.4e-3} {stop 4.8e-3}} {
     set period 14e-6
-    set step 2.0e-3
-    set stop 4.4e-3
     set times {}
     set values {}
     set edges {}
@@ -60,13 +58,13 @@ expect_error unsettled_after {crosstalk::figures $times $slow_values $edges $ste
 
 # Too few spikes, or a record that stops too soon, must fail
 expect_error too_few_spikes {crosstalk::figures $times $values [lrange $edges 0 10] $step $stop}
-expect_error short_record {crosstalk::figures $times $values [measure::between $edges 0 3.0e-3] $step 3.0e-3}
+expect_error short_record {crosstalk::figures $times $values [measure::between $edges 0 3.4e-3] $step 3.4e-3}
 
 # Add the charge that a firing load moves through the meter: +2 fC and -1 fC spikes every 80 us
-proc with_load {times values period} {
+proc with_load {times values period {offset 0}} {
     set loaded {}
     foreach t $times value $values {
-        set phase [expr {fmod($t, $period)}]
+        set phase [expr {fmod($t - $offset, $period)}]
         if {$phase < 1e-6} {
             set value [expr {$value - 1e-9}]
         } elseif {$phase < 3e-6} {
@@ -89,3 +87,16 @@ set result [crosstalk::figures $times $loaded $edges $step $stop $load_edges]
 # no longer hold whole neuron periods, so the ripple adds up to 0.3 points.
 check load_bounded_shift {abs([dict get $result shift_pct] - 2.667) < 0.3} [dict get $result shift_pct]
 check load_bounded_before {near([dict get $result before_pa], 112.5, 0.01)} [dict get $result before_pa]
+
+# A load that fires only once in 20 neuron periods, as at slow: each window reaches back to
+# hold its last three whole load periods, and without the load's edges the halves differ.
+# The load adds 1 fC a period, 3.33 pA, which the step does not scale: 3 pA on 103.33 pA.
+lassign [synthetic 1.03 0.3 3.4e-3 6.8e-3] times values edges step stop
+# Each spike's charge starts half a sample after its edge, so that no sample lies on a boundary
+# of the charge and each period holds the same charge.
+lassign [with_load $times $values 300e-6 0.125e-6] loaded load_edges
+expect_error rare_load_unbounded_unsettled {crosstalk::figures $times $loaded $edges $step $stop}
+set result [crosstalk::figures $times $loaded $edges $step $stop $load_edges]
+check rare_load_before_settled {abs([dict get $result before_drift_pct]) < 0.5} [dict get $result before_drift_pct]
+check rare_load_shift {abs([dict get $result shift_pct] - 2.903) < 0.1} [dict get $result shift_pct]
+check rare_load_window {[llength [crosstalk::last_window $edges $load_edges 2.0e-3 $step before]] > 60} [llength [crosstalk::last_window $edges $load_edges 2.0e-3 $step before]]

@@ -49,3 +49,28 @@ The quiet bench took its trip voltage from a DC sweep of a spare soma. With the 
 ## The bench input mirror's gate and the crosstalk deck
 
 With the redesigned soma, the crosstalk deck stopped with "timestep too small" at every corner with reltol 3e-4, the report naming the gate node of the bench input mirror. Giving that gate 100 GOhm to its rail and the mirror output 1 MOhm of source resistance let a 1.2 ms crosstalk run at slow finish, but at fast it still stopped at 0.183 ms in a quiet part of the period, where the membrane was rising slowly, so the gate node was not the cause there. In the clean-clone run of 11d8c6f the level shifter at slow stopped with "timestep too small", the soma bench at slow lost its fifth spike past the end of its window, and quiet at tt stopped at its very last time point. The resistors were taken out again and the soma bench's window lengthened, and quiet at tt and fast, the level shifter at slow and the soma bench at slow then met their rows in runs of each bench alone. The quiet bench stopped at its last time point again at fs and 0 C in the crossings without the resistors, so that stop has another cause, not found yet. The gate keeps its 10 fF of wire capacitance. The crosstalk case is open in `signoff/pending`.
+
+## A failed Newton step is not recovered
+
+**Failure.** The crosstalk deck at reltol 3e-4 stopped with "timestep too small" at every corner, and in the clean-clone run of 11d8c6f the spikes deck at fast ran past its 60-minute limit.
+
+**What was run.** All runs below are working runs on the schematic at fast (ff, 0.33 V, 70 C) unless a corner is named.
+- The smallest case that stops is the soma alone with an ideal 0.5 nA source, no bank, axon or loads. With gear integration and reltol 1e-3 it stops at 250.9 us at the onset of a spike, and with trapezoidal integration at 144 us.
+- With trapezoidal integration, the stop time did not move with pivtol 1e-22, and with gear integration it did not move with pivtol 1e-22, pivrel 0.5, itl4 of 20 or 50, or `newtrunc`.
+- With trapezoidal integration, each of these moved the stop but did not remove it: abstol 1e-12, chgtol 1e-14, vntol 1e-5, gmin 1e-10 and itl4 of 200. With gear integration, ngspice's `cshunt` option (60 of the nodes) did the same at 1 fF and 0.1 fF, and at 10 fF it ran through.
+- With gear integration, a 10 ns step limit ran through and a 100 ns one did not. At reltol 1e-4, trtols of 7, 20 and 100 ran 0.3 ms and a trtol of 50 stopped. At reltol 1e-3, a trtol of 1 ran through and a trtol of 1000 stopped.
+- With trapezoidal integration, taking out the return switches of `vk`, the replica, or the `k` driver with C_K and the floor diode ran through. Each of these still stopped: taking out the kick capacitor, C_K alone, the floor diode, the precharge, the reset stack, the `out_b` inverter or the wire loads, and gating the PMOS return switches by `out_b` in place of `hold`.
+- In the stopping step, ngspice's accounting showed 1414 Newton iterations and 14 rejected attempts. The step was cut by eight each time, from 1 us to 1.25e-18 s. The Newton iteration failed at every step size, also where the circuit barely moves within the step.
+- In ngspice's source, the OSDI interface evaluates the compiled devices at the last Newton iterate. The kit's MOS devices are such compiled devices (PSP 103). After a failed Newton iteration, the simulator cuts the step and starts again from that iterate. Built-in devices extrapolate from their stored states at that point, and OSDI devices have no such extrapolation.
+
+**Cause.** A step that is too long meets a spike onset, and its Newton iteration diverges. Every retry then starts from the diverged iterate, so no smaller step recovers. Which onset meets such a step depends on the whole step sequence: the full crosstalk deck at fast stopped at 0.43 ms with reltol 3e-4, at 0.46 ms with 2e-4, and at 0.78 ms with a 50 ns step limit, and ran 0.8 ms with a 200 ns limit or a trtol of 3. The full-length crosstalk deck with reltol 3e-4 and a 200 ns limit then stopped at 5.2 ms at slow and 3.1 ms at fast.
+
+**Fix.** The crosstalk deck keeps the project's reltol of 1e-4. The full-length deck ran through at tt (38 CPU-minutes) and at slow (11 CPU-minutes) in working runs. Both were voided by the post script's window rules, which the next note takes up.
+
+The spikes deck keeps 3e-4. At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit is now 90 minutes. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
+
+## Crosstalk windows at slow
+
+**Failure.** At tt the settled window of 20 periods began 1993 us after the step, 7 us short of the 2 ms settle. At slow the before window failed the settled check with halves 2.21% apart. At slow, dendrite A's load fires about every 1.4 ms, only once or twice in 20 neuron periods, so one half holds the charge of a load spike that the other lacks.
+
+**Fix.** The record at tt and fast now ends 2.4 ms after the step. Each window now reaches back to hold at least its last three whole load periods where the load fires often enough, and it stays after the settle: the before window after 2 ms, and the settled one 2 ms after the step. At 0.27 V the step therefore comes at 8 ms and the record ends at 16.5 ms. `tests/test_crosstalk.tcl` has a case with a load that fires every 300 us. Without the load's edges it fails the settled check, and with them it gives the right shift.

@@ -174,3 +174,11 @@ Two fixed-seed mismatch samples at tt gave monotonic 0 (threshold bench at tt, `
 #### Free copies beside the held copies
 
 With eight held and eight separate free copies, the 1.05 run alone took 171 s at fast and a whole corner 4 min. The held copies are now released for the free runs, which gives the same thresholds to five digits at fast in half the CPU.
+
+### Mismatch record
+
+`benches/threshold_mc.sp` holds one soma and bank copy with its membrane at 0.3 VDDN, below the trip, and steps its code from 0 to 7, 200 us a code. It reads the current that holds the membrane over the last 100 us of each code. A threshold is the input that this sink balances at the trip, and the sink of every code is read at the same voltage on the same copy. So a code step whose sink falls is a step whose threshold falls, at least at this voltage, which is an approximation. The sink at code 0 is 39.8 pA at tt without mismatch, against i_tr(0) of 39 pA from the threshold bench. The row `threshold_mismatch` of `signoff/neuron.toml` runs it on ten fixed-seed mismatch samples at tt and prints the share of samples that rise at every step. It is a stretch row, a record that gates nothing.
+
+### Codes out of order under mismatch (open)
+
+In a working run of ten samples at tt (schematic, seeds 1 to 10 of `signoff sim --samples 10`), four samples had a code step whose sink fell. In three of them it was the step from code 3 to code 4, by 21 to 34 pA. The fourth fell by 2 pA from code 1 to 2 and by 1 pA from code 5 to 6. The sink at code 0 spread from 7 to 91 pA and at code 7 from 130 to 594 pA. Each unit is a stack of four 0.15/0.13 um devices in weak inversion. Its current follows the threshold mismatch of the four small devices exponentially. A binary-weighted bank of such units therefore has little margin at its major code step. No fix is made in this issue, and the specification's threshold_monotonic row is judged without mismatch. Larger units, or thermometer-coded upper bits, are the candidates, and both cost area in the drawn bank.
