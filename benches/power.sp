@@ -71,10 +71,9 @@ cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 spike_counter
 csdo sdo 0 5f
 
-* Loosen reltol for this bench alone, which runs at tt only. The routed counter as
-* transistors costs about 1.3 s of CPU a simulated microsecond while the neuron fires, and
-* 3e-4 gave the 1e-4 figures within 0.4% on this deck without the counter.
-.option reltol=3e-4
+* The project's reltol of 1e-4. The routed counter as transistors costs about 1.3 s of CPU
+* a simulated microsecond while the neuron fires, but at 3e-4 this deck stopped with
+* "timestep too small" at 0.31 ms (integration notes, "A failed Newton step is not recovered").
 
 .control
 set num_threads=1

@@ -67,7 +67,9 @@ With the redesigned soma, the crosstalk deck stopped with "timestep too small" a
 
 **Fix.** The crosstalk deck keeps the project's reltol of 1e-4. The full-length deck ran through at tt (38 CPU-minutes) and at slow (11 CPU-minutes) in working runs. Both were voided by the post script's window rules, which the next note takes up.
 
-The spikes deck keeps 3e-4. At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit is now 90 minutes. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
+The spikes deck keeps 3e-4. At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit is now 90 minutes.
+
+In the clean-clone run of 1ec5c35 the power deck at tt, still at reltol 3e-4, stopped at 0.308 ms with "timestep too small" on `spike_l`. It had run through at 3e-4 in the clean-clone run of 11d8c6f, before the bench input mirror's resistors were taken out again. It now runs at the project's 1e-4 too, with a 90-minute limit. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
 
 ## Crosstalk windows at slow
 

@@ -182,3 +182,22 @@ With eight held and eight separate free copies, the 1.05 run alone took 171 s at
 ### Codes out of order under mismatch (open)
 
 In a working run of ten samples at tt (schematic, seeds 1 to 10 of `signoff sim --samples 10`), four samples had a code step whose sink fell. In three of them it was the step from code 3 to code 4, by 21 to 34 pA. The fourth fell by 2 pA from code 1 to 2 and by 1 pA from code 5 to 6. The sink at code 0 spread from 7 to 91 pA and at code 7 from 130 to 594 pA. Each unit is a stack of four 0.15/0.13 um devices in weak inversion. Its current follows the threshold mismatch of the four small devices exponentially. A binary-weighted bank of such units therefore has little margin at its major code step. No fix is made in this issue, and the specification's threshold_monotonic row is judged without mismatch. Larger units, or thermometer-coded upper bits, are the candidates, and both cost area in the drawn bank.
+
+### The membrane clips at VDDN at slow (open)
+
+The soma bench at slow (a working run of its deck from the clean-clone run of 1ec5c35, stopped at 0.5 ms; schematic; copy A at 0.5 nA and code 0) shows this sequence in each period of about 100 us:
+- `mem` charges from 0 V past its 158 mV trip within 20 us and reaches VDDN (0.27 V) at 25 us.
+- `out` begins to rise only at about 50 us, and is high at 65 us.
+- MN_K pulls `mem` down at about 90 us.
+
+While `mem` sits at VDDN the bench mirror has no headroom and delivers almost nothing. The mean input is therefore 0.15 nA instead of 0.5 nA, and the rate (10 kHz) is set by the soma's own delays rather than by its input. The spikes bench at slow shows the same mean input (0.144 nA).
+
+The delay is in the sensing inverter. Its 0.15/0.13 um NMOS, short for low leakage at rest, carries only about 39 pA with 0.27 V on its gate at ss and 0 C, against a few fF on `sense`. The out inverter's 0.6/1 um PMOS then drives `out`, the kick capacitor and the axon at under 1 nA.
+
+No row of the specification fails on this: rate_slow asks for 8 kHz at 0.5 nA, and the neuron fires and counts at slow. The spike rate at slow, however, hardly depends on the input, which defeats rate coding at that corner.
+
+Two working runs of the soma bench at slow tried a longer sensing NMOS:
+- At 0.15/0.5 um: trip 99 mV, 16.5 kHz, mean input 0.23 nA, spike width 38.6 us.
+- At 0.15/1 um: trip 89 mV, 16.9 kHz, mean input 0.24 nA, spike width 38.4 us.
+
+The input still reaches only half of its set value, because for the whole of each spike of almost 40 us the membrane is near VDDN and the mirror has no headroom. A fix must shorten the spike at slow as well as the sensing delay. The spike's width is set there by the bootstrap chain and by the axon's packet sequence, which the spike must outlast. Any such fix moves the trip, and with it every threshold row, so it needs a full run at all three corners. It is not made in this issue, and the item stands in `signoff/pending`.
