@@ -19,7 +19,7 @@ vreset reset_src 0 pwl(0 0 10u {vddl} 60u {vddl} 60.01u 0)
 rreset reset_src reset 1k
 creset reset 0 10f
 
-* code lines through 1 kOhm with 10 ns edges: 200 us a code from 0.2 ms, bit 0 fastest
+* code lines through 1 kOhm with 10 ns edges: code 0 until 0.4 ms, then 200 us a code, bit 0 fastest
 vthr0 thr0_src 0 pulse(0 {vddl} 0.4m 10n 10n {0.2m-10n} 0.4m)
 vthr1 thr1_src 0 pulse(0 {vddl} 0.6m 10n 10n {0.4m-10n} 0.8m)
 vthr2 thr2_src 0 pulse(0 {vddl} 1.0m 10n 10n {0.8m-10n} 1.6m)

@@ -16,30 +16,36 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 ## Results
 
-The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads its 41 spikes exactly, dendrite A at code 7 fires the next-stage soma 15 times and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (6 spikes, counted exactly, one next-stage spike, 8.4 fJ). The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 85% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
+The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads its 41 spikes exactly, dendrite A at code 7 fires the next-stage soma 15 times, and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (6 spikes, counted exactly, one next-stage spike, 8.4 fJ). At fast it fires at 100 kHz (60 spikes, counted exactly, 43 next-stage spikes, 28.7 fJ). Code 7 on dendrites B and C moves dendrite A's current by 0.33%, 0.06% and 0.65% at tt, slow and fast. The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 85% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
 
-That run also shows what is still open, and each item stands in `signoff/pending`. The spikes deck at fast ran past its 60-minute limit, so fires, count, energy and function have no figure there. The crosstalk deck stops with "timestep too small" at every corner. Three more runs were voided: quiet at tt stopped with "timestep too small" at its last time point, and the level shifter and the soma bench at slow failed after a change of the bench input mirror made just before that run. The change has since been taken back, and quiet at tt and fast, the level shifter at slow and the soma bench at slow, with its window lengthened, then met their rows in runs of each bench alone (schematic). The quiet bench stopped at its last time point again at fs and 0 C in the crossings, so that stop is not explained yet. Every other figure is met. The run is of commit 11d8c6f, and the later commits change the pending list, the bench input mirror, the soma bench's window and the documents, none of which has had a clean-clone run yet.
+Each open item stands in `signoff/pending`:
+- **Threshold code order under mismatch.** The threshold_mismatch record runs one copy with its code stepped over ten mismatch samples at tt. It reads 0.6: four samples sink less at one code step, three of them from code 3 to code 4.
+- **The membrane at slow.** The membrane sits at VDDN for much of each period, because the sensing inverter is slow there and the spike lasts almost 40 us. The bench mirror therefore delivers 0.15 nA on average instead of 0.5 nA, and the rate at slow hardly depends on the input.
+- **VDDL energy.** A spike at fast takes 247 fJ from VDDL, against the plan's 100 fJ.
+- **Budgets and CPU.** Several of the plan's block budgets, and its CPU budget, are missed.
+
+The whole-neuron decks stopped with "timestep too small" wherever a long step met a spike onset, because ngspice does not recover a failed Newton step of the kit's compiled devices (doc/notes/integration.md). The crosstalk and power decks therefore run at reltol 1e-4.
 
 <!-- results: written by doc/results.tcl -->
-Figures from the run of .ci/run in a clean clone of commit 11d8c6f on 2026-12-23. A figure is what the bench printed in its nominal run at that corner, read from its logs. A row with mismatch samples shows signoff's own statistic over them, and at its other corners the bench's figure under its own name. "void" marks a run that signoff voided (for example for an ngspice error, a failed measure that other figures rest on, or a failed post script), whatever it printed. "no value" means the run printed no number for the figure, and "not run" means the bench has no run at that corner. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
+Figures from the run of .ci/run in a clean clone of commit 72bfec1 on 2026-12-23. A figure is what the bench printed in its nominal run at that corner, read from its logs. A row with mismatch samples shows signoff's own statistic over them, and at its other corners the bench's figure under its own name. "void" marks a run that signoff voided (for example for an ngspice error, a failed measure that other figures rest on, or a failed post script), whatever it printed. "no value" means the run printed no number for the figure, and "not run" means the bench has no run at that corner. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| fires | at least 1 | 41 | 6 | void | schematic |
-| count | at most 1 | 0 | 0 | void | schematic |
-| energy | at most 40 fJ | 10.32 | 8.387 | void | schematic |
-| energy_typical | at most 15 fJ (stretch) | 10.32 | 8.387 | void | schematic |
-| function_typical | at least 1 | 15 | 1 | void | schematic |
-| function | at least 1 | 15 | 1 | void | schematic |
-| quiet | at most 0 | void | 0 | 0 | schematic |
-| startup | at most 10 % | void | 3.076e-8 | 8.886e-5 | schematic |
+| fires | at least 1 | 41 | 6 | 60 | schematic |
+| count | at most 1 | 0 | 0 | 0 | schematic |
+| energy | at most 40 fJ | 10.32 | 8.355 | 28.73 | schematic |
+| energy_typical | at most 15 fJ (stretch) | 10.32 | 8.355 | 28.73 | schematic |
+| function_typical | at least 1 | 15 | 1 | 43 | schematic |
+| function | at least 1 | 15 | 1 | 43 | schematic |
+| quiet | at most 0 | 0 | 0 | 0 | schematic |
+| startup | at most 10 % | 6.771e-7 | 3.077e-8 | 8.886e-5 | schematic |
 | threshold_monotonic | at least 1 | 1 | 1 | 1 | schematic |
 | threshold_ratio | at least 3 | 7.94 | 7.951 | 7.379 | schematic |
 | weight_sigma | at most 0.04 | 0.0281 (sigma/mean of 50 samples) | 0.4979 (code4_na) | 0.5256 (code4_na) | schematic |
 | weight_inl | at most 0.5 LSB | 0.008643 | 0.007883 | 0.00927 | schematic |
 | leakage_fast | at most 2 % (stretch) | 0.34 | 0.005154 | 19.14 | schematic |
-| crosstalk | at most 5 % | void | no value | no value | schematic |
-| power | at most 40 nW | 30.67 | not run | not run | schematic |
+| crosstalk | at most 5 % | 0.3303 | 0.06093 | 0.6531 | schematic |
+| power | at most 40 nW | 30.69 | not run | not run | schematic |
 | model | at most 10 % | not run | not run | not run |  |
 | logic_failures | at most 0 | 0 | not run | not run | configured |
 | logic_checks | at least 1 | 285 | not run | not run | configured |
@@ -50,19 +56,20 @@ Figures from the run of .ci/run in a clean clone of commit 11d8c6f on 2026-12-23
 | flow_hold_slow | at least 0 ns | 0.293 | not run | not run | configured |
 | flow_setup_fast | at least 0 ns | 49.79 | not run | not run | configured |
 | flow_hold_fast | at least 0 ns | 0.1239 | not run | not run | configured |
-| slow_ramp | at least 1 | 32 | 5 | 49 | schematic |
-| slow_ramp_long | at least 1 | 32 | 5 | 49 | schematic |
-| reset_depth | at most 33.3 % | -17.68 | void | -8.412 | schematic |
-| spike_end_sink | at least 2 nA | 49.76 | void | 41.31 | schematic |
-| edge_free_sink | at least 2 nA | 11200.0 | void | 12280.0 | schematic |
-| bootstrap_bleed | at most 20 pA | 119.2 | void | 6005 | schematic |
-| rate_slow | at least 8 kHz | 66.39 | void | 100.2 | schematic |
-| rate_fast | at most 250 kHz | 66.39 | void | 100.2 | schematic |
-| rate_fast_high_input | at most 450 kHz | 108.5 | void | 176.1 | schematic |
+| slow_ramp | at least 1 | 33 | 5 | 49 | schematic |
+| slow_ramp_long | at least 1 | 33 | 5 | 49 | schematic |
+| reset_depth | at most 33.3 % | -17.68 | -0.7894 | -8.409 | schematic |
+| spike_end_sink | at least 2 nA | 49.81 | 7.571 | 41.31 | schematic |
+| edge_free_sink | at least 2 nA | 11200.0 | 8295 | 12280.0 | schematic |
+| bootstrap_bleed | at most 20 pA | 119.2 | 1.807 | 6005 | schematic |
+| rate_slow | at least 8 kHz | 66.66 | 10.19 | 100.4 | schematic |
+| rate_fast | at most 250 kHz | 66.66 | 10.19 | 100.4 | schematic |
+| rate_fast_high_input | at most 450 kHz | 108.7 | 10.95 | 176.4 | schematic |
 | threshold_ratio_plan | at least 4 | 7.94 | 7.951 | 7.379 | schematic |
+| threshold_mismatch | at least 1 (stretch) | 0.6 (mean of 10 samples) | not run | not run | schematic |
 | threshold_fast | at most 250 pA | 39.06 | 7.29 | 92.95 | schematic |
 | burst | at least 50 | 57.49 | 75.35 | 85.12 | schematic |
-| level_shifter_edge | at most 2.5 ns | 0.2701 | void | 0.2133 | schematic |
+| level_shifter_edge | at most 2.5 ns | 0.2704 | 0.4237 | 0.2132 | schematic |
 <!-- end of results -->
 
 ## Design

@@ -69,7 +69,9 @@ With the redesigned soma, the crosstalk deck stopped with "timestep too small" a
 
 The spikes deck keeps 3e-4. At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit is now 90 minutes.
 
-In the clean-clone run of 1ec5c35 the power deck at tt, still at reltol 3e-4, stopped at 0.308 ms with "timestep too small" on `spike_l`. It had run through at 3e-4 in the clean-clone run of 11d8c6f, before the bench input mirror's resistors were taken out again. It now runs at the project's 1e-4 too, with a 90-minute limit. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
+In the clean-clone run of 1ec5c35 the power deck at tt, still at reltol 3e-4, stopped at 0.308 ms with "timestep too small" on `spike_l`. It had run through at 3e-4 in the clean-clone run of 11d8c6f, before the bench input mirror's resistors were taken out again. It now runs at the project's 1e-4 too, with a 90-minute limit.
+
+In the clean-clone run of 72bfec1, with the windows of the next note, the crosstalk row was met at tt, slow and fast (0.33%, 0.06% and 0.65%) in 39.2, 21.3 and 65.5 minutes. The power row was met at tt (30.69 nW) in 29.6 minutes, and the spikes rows at fast (60 spikes, count exact, 43 next-stage spikes, 28.7 fJ) in 59.7 minutes. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
 
 ## Crosstalk windows at slow
 
