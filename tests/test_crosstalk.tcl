@@ -99,4 +99,4 @@ expect_error rare_load_unbounded_unsettled {crosstalk::figures $times $loaded $e
 set result [crosstalk::figures $times $loaded $edges $step $stop $load_edges]
 check rare_load_before_settled {abs([dict get $result before_drift_pct]) < 0.5} [dict get $result before_drift_pct]
 check rare_load_shift {abs([dict get $result shift_pct] - 2.903) < 0.1} [dict get $result shift_pct]
-check rare_load_window {[llength [crosstalk::last_window $edges $load_edges 2.0e-3 $step before]] > 60} [llength [crosstalk::last_window $edges $load_edges 2.0e-3 $step before]]
+check rare_load_window {[llength [crosstalk::last_window $edges $load_edges $crosstalk::settle_time $step before]] > 60} [llength [crosstalk::last_window $edges $load_edges $crosstalk::settle_time $step before]]
