@@ -232,6 +232,11 @@ if {[llength $chosen] == 0} {
 }
 puts "crossings: [llength $chosen] of [llength $cases] cases, at most $jobs at once"
 
+# Start the whole-neuron variants first, since each takes longer than all the block runs of a job
+set variant_cases [lmap case $chosen {expr {[lindex $case 1] in $blocks ? [continue] : $case}}]
+set block_cases [lmap case $chosen {expr {[lindex $case 1] in $blocks ? $case : [continue]}}]
+set chosen [concat $variant_cases $block_cases]
+
 # Write the whole-neuron variants of the spikes bench
 # The deck fixes the input and the code lines, so each variant is a copy with those lines changed.
 set code7 {
@@ -302,7 +307,7 @@ set commit [string trim [exec git -C $root rev-parse --short HEAD]]
 set changed [expr {[string trim [exec git -C $root status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
 set lines {}
 lappend lines "# Crossings" ""
-lappend lines "The crossings harness runs each block's shortest bench once at the crossings of the specification's ranges, where the three CI corners do not reach. It runs outside CI because the whole set holds [llength $cases] cases, several of them whole-neuron runs of up to 45 minutes. Each case is one `signoff sim` run of `benches/crossings.toml` at one corner, with mismatch samples left out, and its run folder is kept under `build/crossings/runs/`. A run that crashes, that signoff voids or that prints no figure is recorded as a failure, as is a figure that misses a row of the specification." ""
+lappend lines "The crossings harness runs each block's shortest bench once at the crossings of the specification's ranges, where the three CI corners do not reach. It runs outside CI because the whole set holds [llength $cases] cases, several of them whole-neuron runs of up to [tcl::mathfunc::max {*}[lmap variant $variants {dict get $variant minutes}]] minutes. Each case is one `signoff sim` run of `benches/crossings.toml` at one corner, with mismatch samples left out, and its run folder is kept under `build/crossings/runs/`. A run that crashes, that signoff voids or that prints no figure is recorded as a failure, as is a figure that misses a row of the specification." ""
 lappend lines "## Running it" ""
 lappend lines "Run `make crossings` from the project root. It builds the counter for d_cosim, runs at most four ngspice jobs at once, rewrites this file with every case and exits non-zero when a case fails. To run part of the set, call the harness itself with one or more patterns of CORNER/BENCH:" ""
 lappend lines "```" "tclsh benches/crossings.tcl -only ff_hot_wcs/mirror -only '*/quiet'" "```" ""

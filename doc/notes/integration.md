@@ -78,3 +78,24 @@ In the clean-clone run of 72bfec1, with the windows of the next note, the crosst
 **Failure.** At tt the settled window of 20 periods began 1993 us after the step, 7 us short of the 2 ms settle. At slow the before window failed the settled check with halves 2.21% apart. At slow, dendrite A's load fires about every 1.4 ms, only once or twice in 20 neuron periods, so one half holds the charge of a load spike that the other lacks.
 
 **Fix.** The record at tt and fast now ends 2.4 ms after the step. Each window now reaches back to hold at least its last three whole load periods where the load fires often enough, and it stays after the settle: the before window after 2 ms, and the settled one 2 ms after the step. At 0.27 V the step therefore comes at 8 ms and the record ends at 16.5 ms. `tests/test_crosstalk.tcl` has a case with a load that fires every 300 us. Without the load's edges it fails the settled check, and with them it gives the right shift.
+
+## Where the whole-neuron CPU goes (open)
+
+**Failure.** The whole-neuron decks miss the plan's CPU budgets: in the clean-clone run of 72bfec1 the crosstalk deck took 65.5 minutes at fast and the spikes deck 59.7, against 20 minutes for any run, and CI took 68 minutes of wall time against 30.
+
+**What was run.** Working runs of a scratch deck at fast (ff, 0.33 V, 70 C, schematic): the neuron at code 0 and weights 7, 0.5 nA from the bench mirror from 100 us, the three next-stage loads, 0.3 ms, project options unless named.
+
+| Case | Time points | Newton iterations | CPU |
+|---|---|---|---|
+| whole neuron | 21 403 | 65 770 | 175 s |
+| level shifter replaced by 1 MOhm | 14 781 | 45 973 | 126 s |
+| chgtol 1e-16 | stopped at 0.117 ms, "timestep too small" on the bench mirror's gate | | |
+| reltol 2e-4 | stopped at 0.209 ms, same node | | |
+
+- The level shifter accounts for about 30% of the time points. The rest fall at the edges of the soma, the axon and the loads: a run with every node saved, without the level shifter, took about 500 time points a spike period at fast, 270 of them within 0.5 us of the rising edge of `out`, and no single node set the short steps.
+- Each Newton iteration costs about 2.7 ms. The deck holds about 530 MOS devices, of which the three next-stage loads hold 246, the axon 69, the test mux 63 and the bank 43.
+- In ngspice's truncation test the charge tolerance of a node is reltol times its charge (chgtol only sets a floor that is also multiplied by reltol). At reltol 1e-4 a node that swings in about 20 ns therefore takes steps below 1 ns. The step grows only as the cube root of reltol, so a reltol of 1e-3 would save about half of the points, and every looser setting tried here and before (the note "A failed Newton step is not recovered") stopped with "timestep too small" at some corner.
+
+**Cause.** The whole neuron is about 530 compiled PSP devices, and the tolerance that keeps the runs from stopping sets about 500 time points a period. At fast a 4.8 ms record holds about 480 periods.
+
+**Fix.** None yet. The decks keep reltol 1e-4 (3e-4 for the spikes and axon_alone decks) and their CPU stands in `signoff/pending` with the figures of `doc/bench_cpu.md`. The recorded attempts at this budget are the trapezoidal and gear runs at reltol 1e-3 and the runs without the level shifter's pulsed helpers (section "Tolerances of the whole-neuron decks after the redesign"), the step limits and trtols of the note "A failed Newton step is not recovered", and the chgtol and reltol runs above.
