@@ -108,11 +108,12 @@ xn_g2c_above g2c above_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p 
 xn_g2c_hold g2c hold vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
 * clamp plate driver
-* The pull-down is stacked on above, which is low in steady firing, so it leaks little at
-* rest. The pull-up is off only during a clamp spike.
+* Both pull-down devices take g2c, so the pair is off as a stack whenever the clamp is idle.
+* With the lower one on above, a silent axon at fast leaked 1.3 nA here instead of 0.5 nA.
+* The pull-up is off only during a clamp spike.
 xp_plate_c plate_c g2c vddn vddn sg13_lv_pmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 xn_plate_c plate_c g2c plate_c_stack vss sg13_lv_nmos w=0.6u l=0.25u as=0.2p ad=0.2p ps=1.9u pd=1.9u
-xn_plate_c_above plate_c_stack above vss vss sg13_lv_nmos w=0.6u l=0.25u as=0.2p ad=0.2p ps=1.9u pd=1.9u
+xn_plate_c_bottom plate_c_stack g2c vss vss sg13_lv_nmos w=0.6u l=0.25u as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * clamp packet, drawn like the packet but only while vp is above the level
 * About 40 fF, so each clamp packet moves vp by about 50 mV at tt.

@@ -132,6 +132,9 @@ The silent code-7 current of A was 51 pA at fast in the first cut, 26 pA of it g
 ### Leakage into test_o
 With A at code 0, `test_o` collected 38.6 pA at fast in the mirror bench (leak_pct 23.9%) and 1.4 pA at tt. The low-swing gate lines bring this to 29.3 pA at fast (19.1%) and 0.42 pA at tt. The rest at fast is leakage of the off T-switches on `test_o` and of A's own off path to its den port, whose outer NMOS have only -0.1 V of V_GS. An NMOS gate cannot go below vss, and a PMOS in this path would see only about 0.1 V of V_SG when on, too little to pass the test current at slow. Open, a stretch row of the specification.
 
+### Rest current of a silent axon at fast
+An operating point of the axon alone at fast with its input low and `vp` near VDDN drew 2.65 nA from VDDN, 1.3 nA of it in the clamp plate driver. While the axon is silent `vp` sits above the clamp level, so `above` was high and the lower device of the pull-down stack was on, which left the 0.6/0.25 um device on `g2c` with the whole supply across it. Both devices of the stack now take `g2c`, so the idle pair is off as a stack, and its drive during a clamp spike is unchanged. The operating point then drew 1.86 nA (0.52 nA in the driver). In working runs at fast (schematic) axon_alone printed `static_axon` 1.88 nA and `burst_pct` 85.75 (85.12 in the clean-clone run of 72bfec1), and the quiet bench printed a static VDDN current of 3.31 nA for the whole neuron, against the plan's 3 nA.
+
 ### Energy of the axon at tt
 The axon takes 3.2 fJ a spike from VDDN at tt against 1.5 fJ. The packet alone costs about 1 fJ (C_p vddn squared for the plate and C_p (vp + vddn) vddn through M3), so the spike drivers and the packet path must share about 0.5 fJ. Open.
 
