@@ -66,10 +66,14 @@ xt_vp_2 t_vp on_hold test_i vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p p
 xt_vp_k t_vp hold vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
 * array A to den_a and to test_o
+* The test side's outer switch is three in series: from the middle node at vddn a single
+* device leaked 28 pA into a silent a_in at fast, which the den port passed on.
 xt_ad_1 a_in on_a_b t_ad vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_ad_2 t_ad on_a_b a_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_ad_k t_ad sel_a_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-xt_at_1 a_in on_a t_at vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_1a a_in on_a t_at_a vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_1b t_at_a on_a t_at_b vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_at_1c t_at_b on_a t_at vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_at_2 t_at on_a test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_at_k t_at sel_a vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
@@ -77,7 +81,9 @@ xt_at_k t_at sel_a vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u
 xt_bd_1 b_in on_b_b t_bd vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_bd_2 t_bd on_b_b b_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_bd_k t_bd sel_b_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-xt_bt_1 b_in on_b t_bt vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_1a b_in on_b t_bt_a vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_1b t_bt_a on_b t_bt_b vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_bt_1c t_bt_b on_b t_bt vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_bt_2 t_bt on_b test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_bt_k t_bt sel_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 
@@ -85,7 +91,9 @@ xt_bt_k t_bt sel_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u
 xt_cd_1 c_in on_c_b t_cd vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_cd_2 t_cd on_c_b c_out vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_cd_k t_cd sel_c_b vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
-xt_ct_1 c_in on_c t_ct vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_1a c_in on_c t_ct_a vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_1b t_ct_a on_c t_ct_b vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+xt_ct_1c t_ct_b on_c t_ct vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_ct_2 t_ct on_c test_o vss sg13_lv_nmos w=0.15u l=0.13u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 xt_ct_k t_ct sel_c vddn vddn sg13_lv_pmos w=0.15u l=1u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 

@@ -127,7 +127,9 @@ After 40 ms of silence at tt, `vp` rests near 263 mV and a ten-spike burst deliv
 With a 15 fF clamp capacitor the burst delivered 17.4% at tt, because the clamp pump did not finish inside the 0.8 us spike and each clamp packet moved `vp` by less than 20 mV. The faster packet path and a 40 fF clamp capacitor give 75% at slow and 57% at tt. The clamp moves `vp` in steps, so it can end up to one step below the comparator level.
 
 ### Silent dendrite current (second review, case 5)
-The silent code-7 current of A was 51 pA at fast in the first cut, 26 pA of it gate tunnelling of the five NMOS switches that were on in the output path, each 5.3 pA at 1.32 V with its channel at 0.1 V. The code switches now sit on the source side of the units, where their tunnelling returns to vddn, and the two mux switches on the path to the den port are gated from a low-swing line, which cuts their tunnelling to about 0.7 pA each at fast. A run at fast with the full-swing mux gave 35.9 pA, and the remaining current is the seven units at V_SG = 0 (about 2 pA each) and the off T-switch of A's test path, which leaks into `a_in` with -0.1 V of V_GS. The fast figure with the low-swing mux has not been run. Open.
+The silent code-7 current of A was 51 pA at fast in the first cut, 26 pA of it gate tunnelling of the five NMOS switches that were on in the output path, each 5.3 pA at 1.32 V with its channel at 0.1 V. The code switches now sit on the source side of the units, where their tunnelling returns to vddn, and the two mux switches on the path to the den port are gated from a low-swing line, which cuts their tunnelling to about 0.7 pA each at fast. A run at fast with the full-swing mux gave 35.9 pA, and the remaining current is the seven units at V_SG = 0 (about 2 pA each) and the off T-switch of A's test path, which leaks into `a_in` with -0.1 V of V_GS. With the low-swing mux, axon_alone at fast printed 26.7 pA (`den_a_silent`, den_a held at 0.1 V, clean-clone run of 72bfec1).
+
+An operating point of the three dendrites at code 7 and the mux at fast, with `vp` at its silent 0.323 V and den_a at 0.1 V, split that current into 15.6 pA of the seven units (2.2 pA each at 7 mV of V_SG), 2.8 pA of tunnelling and switch leakage on the den path, and 8 pA from the off test switch. The middle node of that T-switch sits at vddn, so its outer device had 0.27 V across it and -0.1 V of V_GS, and it leaked from vddn into `a_in`. The outer device on the array side of each test switch is now three minimum NMOS in series. Two in series gave 22.3 pA in the same operating point and three 21.0 pA. In a working run at fast (schematic) axon_alone printed 21.0 pA with `burst_pct` 86.96, against the plan's 20 pA. The two extra on devices of the selected test path tunnel about 1.4 pA more into `test_o` at fast, so the mirror bench's `leak_pct` at fast moved from 19.1% to 19.8% (0.34% to 0.45% at tt), code4_na moved by at most 0.3%, and the INL stayed below 0.01 LSB and the weight sigma at 2.8% at tt. The units' own leakage at zero V_SG is most of what remains. Open, 1 pA over the plan.
 
 ### Leakage into test_o
 With A at code 0, `test_o` collected 38.6 pA at fast in the mirror bench (leak_pct 23.9%) and 1.4 pA at tt. The low-swing gate lines bring this to 29.3 pA at fast (19.1%) and 0.42 pA at tt. The rest at fast is leakage of the off T-switches on `test_o` and of A's own off path to its den port, whose outer NMOS have only -0.1 V of V_GS. An NMOS gate cannot go below vss, and a PMOS in this path would see only about 0.1 V of V_SG when on, too little to pass the test current at slow. Open, a stretch row of the specification.
