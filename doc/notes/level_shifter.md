@@ -69,3 +69,47 @@ The deck writes `level_shifter.data`, and `benches/level_shifter_post.tcl` print
 ## Limitations
 
 The crossings of the specification's ranges other than the two with the supplies apart (sf and fs, fast and hot at 0.27 V, slow and cold at 0.33 V, passives against transistors) were not run. The startup ramp figure at slow (8.7 %) comes from capacitive coupling below about 0.45 V of VDDL, where no device conducts, and has little margin to its 10 % limit.
+
+## Static current at fast (open, candidate not yet in the cell)
+
+At rest at fast the cell draws 9.65 nA from VDDL. An operating point of the cell alone (ff, 0.33 V, 70 C, VDDL 1.32 V, `in` at 0 V and `in_b` at VDDN, schematic) put 3.5 nA in the set device, whose long channel gives it a low threshold, 3.45 nA in the copy of that current which the Wilson mirror carries through the diode, the Wilson device and the reset device, 1.56 nA in the stack on `level`, and about 1 nA in the short devices of the inverters. No size of a single lv NMOS beats this by current alone: with 1 V across it and W = 0.15 um, L = 0.13 um leaks 254 pA at fast and carries 54 pA at slow with 0.27 V on its gate, L = 1 um 3.5 nA and 6.9 nA, and two L = 4 um in series 0.92 nA and 3.7 nA.
+
+A candidate cell returns each off current through a gate-source voltage below zero. It was built and run on a scratch copy of the cells. It is not in `cells/level_shifter.spice` yet, because the whole-neuron benches (spikes, crosstalk, power) have not run with it. Its changes against the present cell:
+
+| Device | Present | Candidate |
+|---|---|---|
+| set device | source on vss | source on `in_b`, so it sees -VDDN on its gate at rest |
+| sink of `in_b` | none | two 0.15/0.5 um NMOS in series on `in`, from `in_b` to vss, which carry the set current while `spike_b` is low |
+| pull-down of `level` | two 0.15/1 um on `in` | two 0.15/0.13 um on `wilson_out` above one 0.15/0.5 um on `in` |
+| first inverter pull-down | 0.3/0.13 um on `level`, 0.6/0.13 um on `mirror_out` | 0.15/0.13 um and 0.3/0.13 um, which cuts the crowbar at reset |
+| NMOS helper, `second` pull-down, `out` pull-up | single minimum devices | two minimum devices in series each |
+
+Every path from `in_b` to vss must contain a device on `in`. A sink gated by `wilson_out` alone latched, because `spike_b` then stayed low while `wilson_out` was high, and `wilson_out` cannot fall while `spike_b` is low.
+
+Figures of the candidate, from `signoff sim` on the scratch copy (schematic, one run a corner, the supplies-apart corners of `benches/crossings.toml`):
+
+| Figure | Target | tt | slow | fast | ss, 0.27 V, 1.32 V | ff, 0.33 V, 1.08 V |
+|---|---|---|---|---|---|---|
+| `edge_ns` | 2.5 | 0.50 | 0.78 | 0.39 | 0.50 | 0.50 |
+| `delay_ratio` | 0.3 | 0.219 | 0.208 | 0.205 | 0.215 | 0.197 |
+| `energy_fj` | 60 at tt, 100 | 50.0 | 38.3 | 69.6 | 84.1 | 43.7 |
+| `static_pa` | | 22.5 | 2.6 | 589 | 6.5 | 483 |
+| `startup_ramp_pct` | 10 | 4.3 | 8.6 | 1.4 | 7.2 | 1.6 |
+| quiet `spike_line_ramp_peak_pct` | 10 | 0.55 | 1.15 | 0.52 | | |
+| quiet VDDN `static_pa` | | 142 | 48.3 | 4396 | | |
+
+The VDDL energy a spike of the whole neuron, estimated as `energy_fj` plus the static current times VDDL over the period (40 us at tt, 10 us at fast), comes to 51 fJ at tt and 77 fJ at fast, against 55 and 192 fJ by the same estimate for the present cell (47 and 247 fJ in its spikes bench). The cost is on VDDN: the sink leaks about 1.1 nA at fast through the axon's `spike_b` pull-up, so the neuron's static VDDN current at fast rises from 3.26 to 4.40 nA, about 4 fJ a spike at 100 kHz. The stacked `out` pull-up slows the output edge from 0.27 to 0.50 ns at tt, and a `level_shifter` run takes about 10% more CPU.
+
+The attempts on the way, each on the scratch copy:
+
+| Attempt | Change | Figures | Cause and fix |
+|---|---|---|---|
+| 1 | set device and `level` stack returned to `in_b`, a 0.15/2 um sink | fast delay 33.7 ns, delay ratio 0.43 | the `level` stack fought its pull-up into `in_b`, which rose to 0.1 V and starved the set device; gate the `level` pull-down by `wilson_out` |
+| 2 | a strong sink gated by `wilson_out` | latched, `spike_b` held at 0 V | every path from `in_b` to vss needs a device on `in` |
+| 3 | wider set device, weaker `level` pull-up, `level` pull-down to vss behind `wilson_out` | fast delay 22.6 ns | the sink limited the set current at fast |
+| 4 | sink sizes, a 0.3/1 um `out` pull-up | fast delay 18.8 ns, energy 57.0 fJ at tt | the large pull-up's gate charge; stack two minimum devices |
+| 5 | stacked `out` pull-up | 109.7 fJ at ss with VDDL 1.32 V | the 1 um `level` pull-down won the race against `mirror_out`; a 0.15/0.5 um device |
+| 6 and 7 | first inverter pull-up variants | some runs at slow stopped with "timestep too small" at the reset edge of `first` and `level` | the narrower first inverter pull-down below |
+| 8 | the candidate | the table above | |
+
+Note that the stops of attempts 6 and 7 fell on the reset edge of `first` and `level` at slow and went away at 1 C and 2 C, so any change to the first inverter or the helpers must run at slow on both the level_shifter and the quiet bench.
