@@ -99,3 +99,5 @@ In the clean-clone run of 72bfec1, with the windows of the next note, the crosst
 **Cause.** The whole neuron is about 530 compiled PSP devices, and the tolerance that keeps the runs from stopping sets about 500 time points a period. At fast a 4.8 ms record holds about 480 periods.
 
 **Fix.** None yet. The decks keep reltol 1e-4 (3e-4 for the spikes and axon_alone decks) and their CPU stands in `signoff/pending` with the figures of `doc/bench_cpu.md`. The recorded attempts at this budget are the trapezoidal and gear runs at reltol 1e-3 and the runs without the level shifter's pulsed helpers (section "Tolerances of the whole-neuron decks after the redesign"), the step limits and trtols of the note "A failed Newton step is not recovered", and the chgtol and reltol runs above.
+
+The clean-clone run of 2d3e4dd failed on three time-outs: the spikes deck at fast after 90 minutes and the soma deck at tt and fast after 20 minutes, while scratch runs shared the eight cores. The spikes deck at fast had used 58.5 CPU-minutes by then, and every other row of that run was met. The time-outs of the spikes, crosstalk and soma benches are now 120, 150 and 40 minutes.
