@@ -201,3 +201,17 @@ Two working runs of the soma bench at slow tried a longer sensing NMOS:
 - At 0.15/1 um: trip 89 mV, 16.9 kHz, mean input 0.24 nA, spike width 38.4 us.
 
 The input still reaches only half of its set value, because for the whole of each spike of almost 40 us the membrane is near VDDN and the mirror has no headroom. A fix must shorten the spike at slow as well as the sensing delay. The spike's width is set there by the bootstrap chain and by the axon's packet sequence, which the spike must outlast. Any such fix moves the trip, and with it every threshold row, so it needs a full run at all three corners. It is not made in this issue, and the item stands in `signoff/pending`.
+
+### A thermometer-coded bank (candidate, not yet in the cell)
+
+A candidate bank of seven single MN_K units, built and run on a scratch copy of the cells, keeps the codes in order under mismatch by construction: code k turns on units 1 to k, so a code step only adds a unit. Its switches decode the code in a drain ladder from `mem` and a source ladder to vss, and two PMOS ladders lift both ends of every off unit to VDDN, so an off unit stays off while `vk` is bootstrapped. It holds 82 devices against 43, with the same 28 stacked gates on `vk`. Figures (schematic, `signoff sim` on the scratch copy, one run a corner):
+
+| Figure | tt | slow | fast | Present cell |
+|---|---|---|---|---|
+| threshold_mc over ten samples | 1.0 | | | 0.6 |
+| threshold ratio | 7.79 | 7.88 | 6.81 | 7.94, 7.95, 7.38 |
+| itr0 (pA) | 39.1 | 7.29 | 93.4 | 39.1, 7.29, 93.0 |
+| quiet spikes | 0 | 0 | 0 | 0 |
+| soma bench sink_peak_na | | 7.65 | 40.8 | 7.57, 41.3 |
+
+Two costs keep it out of `cells/threshold_bank.spice` for now. The soma bench's DC sweep at slow falls back to a slower method at more points, and the bench took 21.3 CPU-minutes at slow against 6.0 and 31.7 at fast against 21.6, over its time-out. At fast the gate current of the fifteen on drain switches (six in the binary bank) adds about 90 pA into `mem` at code 7, which lowers the high thresholds by about 7%. A first attempt that lifted only the tops of the off units left their bottoms floating, and the code-line edges pumped them to 0.43 V.
