@@ -6,7 +6,7 @@ The first columns are from the run of `.ci/run` in a clean clone of commit 2d3e4
 
 | Bench | tt | slow | fast | Source | Plan, one corner |
 |---|---|---|---|---|---|
-| spikes | 45.9 min | 12.1 min | 58.5 min | 2d3e4dd CPU, slow from 72bfec1 | 15 min |
+| spikes | 45.9 min | 12.1 min | over 58.5 min, stopped by its time-out | 2d3e4dd CPU, slow from 72bfec1 | 15 min |
 | crosstalk | 51.8 min | 21.3 min | 78.7 min | 2d3e4dd CPU, slow from 72bfec1 | 15 min |
 | power (tt only) | 42.1 min | | | 2d3e4dd CPU | 10 min |
 | axon_alone | 9.8 min | 1.4 min | 14.2 min | 2d3e4dd CPU, slow from 72bfec1 | |
