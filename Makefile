@@ -21,12 +21,18 @@ tools:
 	@test -f $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib || { echo "error: sg13g2_stdcell Liberty is missing under $(KIT)"; exit 1; }
 	@echo "tools and kit found"
 
-rtl: build/cosim/spike_counter.vvp build/rtl/spike_counter.spice build/flow/spike_counter_routed.spice
+rtl: build/cosim/spike_counter.vvp build/cosim/spike_counter_bench.vvp build/rtl/spike_counter.spice build/flow/spike_counter_routed.spice
 
 build/cosim/spike_counter.vvp: rtl/spike_counter.sv
 	@mkdir -p build/cosim
 	@echo "building the counter for d_cosim"
 	iverilog -g2012 -o $@ $<
+
+build/cosim/spike_counter_bench.vvp: rtl/spike_counter.sv benches/spike_counter_bench.sv
+	@mkdir -p build/cosim
+	@echo "building the counter and its bench sequence for d_cosim, at a tick of 100 ns"
+	sed 's|^`timescale .*|`timescale 100ns / 100ns|' rtl/spike_counter.sv > build/cosim/spike_counter_100ns.sv
+	iverilog -g2012 -s spike_counter_bench -o $@ build/cosim/spike_counter_100ns.sv benches/spike_counter_bench.sv
 
 build/rtl/spike_counter.spice: rtl/spike_counter.sv rtl/synth.tcl
 	@mkdir -p build/rtl
@@ -45,7 +51,7 @@ logic:
 	bash tb/run.sh
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
-crossings: build/cosim/spike_counter.vvp
+crossings: build/cosim/spike_counter.vvp build/cosim/spike_counter_bench.vvp
 	tclsh benches/crossings.tcl
 
 

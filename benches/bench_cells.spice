@@ -29,3 +29,17 @@ xbias ibias rail vss bias_source
 cwaxon out vss 2f
 cwaxonb out_b vss 2f
 .ends next_stage
+
+* level-shifter input load
+* Stands in for the level shifter where a bench needs the axon but not spike_l. It holds the
+* four shifter devices whose gates sit on spike and spike_b, copied from the cell, so the axon
+* drives the same gate load. Their drains rest where the idle shifter holds them: level at VDDL,
+* wilson_out at vss, the stack node between the level pull-downs floating as in the cell, and
+* mirror_out, which rests 0.3 V below VDDL, on VDDL. The shifter's nodes do not swing here, so
+* the spike edges miss the Miller charge of the set devices.
+.subckt level_shifter_input in in_b vddl vss
+xmn_set vddl in vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_reset vss in_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_level vddl in level_mid vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn_level_bottom level_mid in vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends level_shifter_input

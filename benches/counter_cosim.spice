@@ -1,10 +1,9 @@
 * Spike counter, RTL co-simulated through d_cosim
 
-* The deck defines the d_cosim model counter_rtl, since only the deck knows the
-* project root:
+* The deck defines the d_cosim models counter_rtl and counter_bench_rtl, since only the
+* deck knows the project root:
 *   .model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
-
-.subckt counter_cosim clk rst_n spike win shift sdo vddl vss
+*   .model counter_bench_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter_bench.vvp"]
 
 * Sample the VDDL lines at exactly half the supply, with no band between 0 and 1. A time
 * point inside a band made the bridge send X, and a clock edge that went 0, X, 1 across two
@@ -19,6 +18,7 @@
 * flop twice, so one spike in thirteen was lost.
 .model counter_filter d_buffer(rise_delay=1n fall_delay=1n inertial_delay=true)
 
+.subckt counter_cosim clk rst_n spike win shift sdo vddl vss
 ain [clk rst_n spike win shift] [clk_a rst_n_a spike_a win_a shift_a] counter_in
 afilter_clk clk_a clk_d counter_filter
 afilter_rst rst_n_a rst_n_d counter_filter
@@ -31,5 +31,26 @@ aout [sdo_d] [sdo_src] counter_out
 * output stage of the flop driving the pin
 rout sdo_src sdo 1k
 cout sdo vss 10f
+.ends
 
+* Counter with the bench's clock, window and shift sequence
+* clock_start and window_end are DC requests that the deck's control block raises at a
+* halt. The sequence answers on its own clock, and its edges leave through the same
+* 10 ns bridges, so no source of the deck changes its timing during a run.
+.subckt counter_bench_cosim clk rst_n spike win shift sdo clock_start window_end
++ clk_src win_src shift_src vddl vss
+ain [clk rst_n spike win shift clock_start window_end]
++ [clk_a rst_n_a spike_a win_a shift_a start_a end_a] counter_in
+afilter_clk clk_a clk_d counter_filter
+afilter_rst rst_n_a rst_n_d counter_filter
+afilter_spike spike_a spike_d counter_filter
+afilter_win win_a win_d counter_filter
+afilter_shift shift_a shift_d counter_filter
+acounter [clk_d rst_n_d spike_d win_d shift_d start_a end_a]
++ [sdo_d clk_drive win_drive shift_drive] counter_bench_rtl
+aout [sdo_d clk_drive win_drive shift_drive] [sdo_src clk_src win_src shift_src] counter_out
+
+* output stage of the flop driving the pin
+rout sdo_src sdo 1k
+cout sdo vss 10f
 .ends

@@ -4,21 +4,21 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] crosstalk.tcl]
 
 measure::run {
+    set phases [crosstalk::read_phases [file join $env(SIGNOFF_DIR) crosstalk_phases.txt]]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) crosstalk.data]]
     set time [measure::column $table time]
-    set vddn [lindex [measure::column $table v(vddn)] end]
-    set vddl [lindex [measure::column $table v(vddl)] end]
+    set half [expr {[dict get $phases supply] / 2}]
 
-    # Find the code step of B and C
-    set step [lindex [measure::crossings $time [measure::column $table v(wb0)] [expr {$vddl / 2}] 1] 0]
-    if {$step eq {}} {
-        error "the code step of B and C is missing"
+    # Take the step from the code line and check it against the deck's halt
+    set code_edges [measure::crossings $time [measure::column $table v(wb0)] [expr {[dict get $phases logic] / 2}] 1]
+    dict set phases step [crosstalk::step_edge $code_edges [dict get $phases step]]
+
+    set rises [measure::crossings $time [measure::column $table v(spike)] $half 1]
+    set loads [measure::crossings $time [measure::column $table v(next_a)] $half 1]
+    set figures [crosstalk::figures $time [measure::column $table i(vmeter_a)] $rises $phases $loads]
+    foreach name {settle_spikes step_settle_spikes} {
+        measure::figure $name [dict get $phases $name]
     }
-
-    set rises [measure::crossings $time [measure::column $table v(xdut.spike)] [expr {$vddn / 2}] 1]
-    set dendrite [measure::column $table i(vmeter_a)]
-    set load [measure::crossings $time [measure::column $table v(next_a)] [expr {$vddn / 2}] 1]
-    set figures [crosstalk::figures $time $dendrite $rises $step [lindex $time end] $load]
     dict for {name value} $figures {
         measure::figure $name $value
     }

@@ -41,6 +41,34 @@ proc measure::read_table {path} {
     return $table
 }
 
+# Read the "name value" lines that a deck's control block wrote about its counted phases
+proc measure::read_phases {path names} {
+    if {![file exists $path]} {
+        error "phase file $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set phases [dict create]
+    set row 0
+    foreach line [split $text "\n"] {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\w+)\s+(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "phase file $path, line $row: '$line' is not a name and a number"
+        }
+        dict set phases $name $value
+    }
+    foreach name $names {
+        if {![dict exists $phases $name]} {
+            error "phase file $path has no $name"
+        }
+    }
+    return $phases
+}
+
 # Fetch one vector of a table by name
 proc measure::column {table name} {
     set key [string tolower $name]

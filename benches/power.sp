@@ -71,16 +71,68 @@ cshift shift 0 10f
 xcount clk rst_n spike_l win shift sdo vddl 0 spike_counter
 csdo sdo 0 5f
 
-* The project's reltol of 1e-4. The routed counter as transistors costs about 1.3 s of CPU
-* a simulated microsecond while the neuron fires, but at 3e-4 this deck stopped with
-* "timestep too small" at 0.31 ms (integration notes, "A failed Newton step is not recovered").
+.csparam supply={vdd}
+
+* The project's reltol of 1e-4. At 3e-4 this deck stopped with "timestep too small" at
+* 0.31 ms (integration notes, "A failed Newton step is not recovered").
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
-tran 100n 0.8m 0 1u
+
+* Counts that time the run
+let half = supply / 2
+let settle_spikes = 16
+let window_periods = 8
+let gap = 1m
+
+* Halt at every edge of the spike, and end a run with no spike for a gap
+let spikes = 0
+let spike_high = 0
+let open = 0
+let close = 0
+let limit = 100u + gap
+stop when v(xdut.spike) > $&half
+stop when time > $&limit
+tran 100n 100m 0 1u
+while close eq 0
+  let now = time[length(time)-1]
+  if now ge limit
+    echo "error: no spike in the $&gap s before $&now s, so the run stops at its cap"
+    quit 1
+  end
+  let trace = v(xdut.spike)
+  let spike_now = trace[length(trace)-1] gt half
+  if spike_now gt spike_high
+    let spikes = spikes + 1
+    let limit = now + gap
+    if spikes eq settle_spikes
+      let open = now
+    end
+    if spikes eq settle_spikes + window_periods
+      let close = now
+    end
+  end
+  let spike_high = spike_now
+  if close eq 0
+    delete all
+    if spike_high eq 1
+      stop when v(xdut.spike) < $&half
+    else
+      stop when v(xdut.spike) > $&half
+    end
+    stop when time > $&limit
+    resume
+  end
+end
+echo "power: settled after $&settle_spikes spikes at $&open s, then $&window_periods periods to $&close s"
+
+echo "settle_spikes $&settle_spikes" > power.phases
+echo "periods $&window_periods" >> power.phases
+echo "open $&open" >> power.phases
+echo "close $&close" >> power.phases
 wrdata power.data v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)
 .endc
 .end

@@ -1,23 +1,18 @@
 # Power bench figures
 
 source [file join [file dirname [info script]] measure.tcl]
-
-# The bench runs at tt alone. There the mirror time constant is under 0.1 ms, and
-# VDDN comes within 1% of its final value about 0.55 ms after the input starts.
-set settle 0.7e-3
+source [file join [file dirname [info script]] spikes.tcl]
 
 measure::run {
     set table [measure::read_table [file join $env(SIGNOFF_DIR) power.data]]
+    set phases [measure::read_phases [file join $env(SIGNOFF_DIR) power.phases] {settle_spikes periods open close}]
     set time [measure::column $table time]
     set vddn [lindex [measure::column $table v(vddn)] end]
     set vddl [lindex [measure::column $table v(vddl)] end]
 
-    # Average both supplies over whole periods after the settle
+    # Average both supplies over the whole periods that the deck counted after its settle
     set rises [measure::crossings $time [measure::column $table v(xdut.spike)] [expr {$vddn / 2}] 1]
-    set edges [measure::between $rises $settle [lindex $time end]]
-    if {[llength $edges] < 4} {
-        error "fewer than three whole periods after the settle"
-    }
+    set edges [spikes::window_edges $rises $phases]
     set neuron [lmap value [measure::column $table i(vvddn)] {expr {-$value}}]
     set logic [lmap value [measure::column $table i(vvddl)] {expr {-$value}}]
     set power_n [expr {$vddn * [measure::mean_over_edges $time $neuron $edges] * 1e9}]

@@ -3,12 +3,10 @@ tsuru-dendrite spikes: code 0, 0.5 nA, weights 7, counter co-simulated
 .include benches/bench_cells.spice
 .include benches/counter_cosim.spice
 
-.model counter_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter.vvp"]
+.model counter_bench_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/spike_counter_bench.vvp"]
 
-* window and shift edges fall on falling clock edges, halfway between the rising edges that
-* sample them. The window opens 2 ms after the input starts, about four mirror time
-* constants at slow, and the settled check voids a run whose dendrite A still drifts.
-.param t_window=2.1m t_close=2.7m t_shift=2.703m t_shift_end=2.709m
+.csparam supply={vdd}
+.csparam logic={vddl}
 
 * supplies, logic first
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -63,13 +61,14 @@ xload_b den_b next_b reset rail_b 0 next_stage
 xload_c den_c next_c reset rail_c 0 next_stage
 
 * counter pins and bench clock through 1 kOhm with 10 ns edges
-* The clock starts 50 us before the window, since the counter has nothing to do before it.
-* Its start is offset by a quarter period, so every window and shift edge lies on a falling edge.
+* The co-simulated sequence makes the clock, window and shift edges once the control block
+* raises its DC requests, and idles with no clock until then.
 cspike_l spike_l 0 5f
-vclk clk_src 0 pulse(0 {vddl} {t_window-50u+250n} 10n 10n 240n 500n)
 vrst rst_src 0 pwl(0 0 10u {vddl} 15u {vddl} 15.01u 0 40u 0 40.01u {vddl})
-vwin win_src 0 pwl(0 0 {t_window} 0 {t_window+10n} {vddl} {t_close} {vddl} {t_close+10n} 0)
-vshift shift_src 0 pwl(0 0 {t_shift} 0 {t_shift+10n} {vddl} {t_shift_end} {vddl} {t_shift_end+10n} 0)
+vclock_start clock_start 0 0
+vwindow_end window_end 0 0
+rclock_start clock_start 0 1g
+rwindow_end window_end 0 1g
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rwin win_src win 1k
@@ -78,19 +77,109 @@ cclk clk 0 10f
 crst rst_n 0 10f
 cwin win 0 10f
 cshift shift 0 10f
-xcount clk rst_n spike_l win shift sdo vddl 0 counter_cosim
-
-* Relax reltol for this deck. The whole neuron takes steps of a few ps at every level-shifter
-* edge, and 1e-4 cost over 40 CPU-minutes at tt; trapezoidal integration at 1e-3 stops with
-* "timestep too small" at slow and fast.
-.option reltol=3e-4
+xcount clk rst_n spike_l win shift sdo clock_start window_end clk_src win_src shift_src vddl 0
++ counter_bench_cosim
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
-tran 50n 2.712m 0 1u
+
+* Counts that time the run. The settle is about five mirror time constants, which are five
+* to eight spike periods at every corner. The window then holds whole load periods.
+* At tt, the slowest to settle, dendrite A's halves agreed within 0.2% after 24 spikes.
+let half = supply / 2
+let settle_spikes = 24
+let window_least = 12
+let window_most = 60
+let loads_needed = 4
+let gap = 1m
+
+* Halt at every edge of the spike and of dendrite A's load, and end a run with no spike for a gap
+let spikes = 0
+let loads = 0
+let spike_high = 0
+let load_high = 0
+let open = 0
+let close = 0
+let limit = 100u + gap
+stop when v(xdut.spike) > $&half
+stop when time > $&limit
+tran 50n 100m 0 1u
+while close eq 0
+  let now = time[length(time)-1]
+  if now ge limit
+    echo "error: no spike in the $&gap s before $&now s, so the run stops at its cap"
+    quit 1
+  end
+  let trace = v(xdut.spike)
+  let spike_now = trace[length(trace)-1] gt half
+  let trace = v(next_a)
+  let load_now = trace[length(trace)-1] gt half
+  if load_now gt load_high
+    let loads = loads + 1
+  end
+  if spike_now gt spike_high
+    let spikes = spikes + 1
+    let limit = now + gap
+    let periods = spikes - settle_spikes
+    if periods eq 0
+      let open = now
+      let loads = 0
+    end
+    if periods ge window_most
+      echo "error: $&loads load spikes in $&periods periods after the settle, so the run stops at its cap"
+      quit 1
+    end
+    if periods ge window_least
+      if loads ge loads_needed
+        if periods eq 2 * floor(periods / 2)
+          let close = now
+        end
+      end
+    end
+  end
+  let spike_high = spike_now
+  let load_high = load_now
+  if close eq 0
+    delete all
+    if spike_high eq 1
+      stop when v(xdut.spike) < $&half
+    else
+      stop when v(xdut.spike) > $&half
+    end
+    if load_high eq 1
+      stop when v(next_a) < $&half
+    else
+      stop when v(next_a) > $&half
+    end
+    stop when time > $&limit
+    resume
+  end
+end
+let period = (close - open) / periods
+echo "spikes: settled after $&settle_spikes spikes at $&open s, then $&periods periods and $&loads load spikes to $&close s"
+
+* Count with the clock running: ten lead cycles, then a window of at least two periods
+let clock = 500n
+let window_time = (10 + ceil(2 * period / clock)) * clock
+alter vclock_start dc = $&logic
+delete all
+let request = now + window_time
+stop when time > $&request
+resume
+alter vwindow_end dc = $&logic
+delete all
+let now = time[length(time)-1]
+let finish = now + 24 * clock
+stop when time > $&finish
+resume
+
+echo "settle_spikes $&settle_spikes" > spikes.phases
+echo "periods $&periods" >> spikes.phases
+echo "open $&open" >> spikes.phases
+echo "close $&close" >> spikes.phases
 wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
 .endc
 .end

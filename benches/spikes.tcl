@@ -30,3 +30,23 @@ proc spikes::energy {times supply edges volts} {
         energy_static_fj [expr {$static_energy * 1e15}] \
         energy_dynamic_fj [expr {($energy - $static_energy) * 1e15}]]
 }
+
+# Spike edges of the counted window: the edge that ended the settle and the following periods
+# The deck halts at the first time point past each edge, so each edge lies just before its halt.
+proc spikes::window_edges {rises phases {slack 2e-6}} {
+    set first [expr {int([dict get $phases settle_spikes]) - 1}]
+    set periods [expr {int([dict get $phases periods])}]
+    if {$first < 0 || $periods < 2} {
+        error "a window needs a settle of at least one spike and two periods"
+    }
+    set edges [lrange $rises $first [expr {$first + $periods}]]
+    if {[llength $edges] != $periods + 1} {
+        error "the record holds [llength $rises] spikes, fewer than the [expr {$first + $periods + 1}] the deck counted"
+    }
+    foreach edge [list [lindex $edges 0] [lindex $edges end]] halt [list [dict get $phases open] [dict get $phases close]] {
+        if {$edge > $halt || $halt - $edge > $slack} {
+            error "spike edge at $edge s does not match the deck's halt at $halt s"
+        }
+    }
+    return $edges
+}

@@ -187,3 +187,33 @@ The first cut failed at slow and fast, and the threshold and spike-ending scheme
      - The ratio of fast to slow rate cannot meet a 10 to 150 kHz window.
      - The rate window is at least 8 kHz at slow and at most 250 kHz at fast (450 kHz at 0.9 nA).
      - soma bench ``rate_khz`` and ``rate_09_khz`` (rows ``rate_slow``, ``rate_fast`` and ``rate_fast_high_input``).
+
+Review of the bench timing
+--------------------------
+
+The whole-neuron benches first ran records of fixed length, sized for the slow corner, and CI took about 400 CPU-minutes. A review of the change to benches timed by counts found the cases RC1 to RC5. RC3 and RC4 change the circuit and are taken with the soma and the threshold reference. The table gives the cases of the bench timing with the fix and the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RC1
+     - high
+     - A run that ends on a spike count closes the counter's window at any clock phase and stops before the shift-out (3 + 12 clocks and a level-shifter delay of 4.6 us at slow), so ``count_error`` has no value. Where nothing fires, a counted run goes on to its time-out.
+     - Only the settle and the analog window are counted. The counter's window and shift-out follow the co-simulated bench clock, which starts after the analog window: ten lead cycles, whole cycles over at least two measured periods, and 24 cycles for the shift-out. Every counted phase has a cap that fails the run (no spike for 1 ms in the spikes and power benches or 0.5 ms in the others, and a most number of window periods). The quiet bench keeps its 2 ms.
+     - spikes bench at every corner (``count_error``); ``tests/test_counted_timing.tcl``, which runs the spikes bench with no input and expects it to fail at its cap.
+   * - RC2
+     - high
+     - At tt the load fires once every three to five neuron periods, so a five-spike window splits 14% apart against the 2% settled check, and an odd count adds 2.4% of packet ripple.
+     - Each analog window holds at least 12 neuron periods and closes at a spike after an even number of them, once at least four load spikes (three whole load periods) lie inside, or none where the load stays silent. The settled check splits whole load periods.
+     - spikes and crosstalk benches' settled checks (``settle_pct``, ``before_drift_pct``, ``settled_drift_pct``) at every corner; window cases of ``tests/test_spikes.tcl`` and ``tests/test_crosstalk.tcl``.
+   * - RC5
+     - high
+     - The plan's bench table sums to about 139 CPU-minutes before the soma, axon, level-shifter and ramp benches, the faults and the drawn blocks' own configurations, 250 to 300 against 150, and over 120 minutes on two cores.
+     - Every whole-neuron settle is a count of the neuron's own spikes (24 in the spikes and crosstalk benches, 16 after the crosstalk code step and in the power bench). The soma bench stops after seven spikes of each firing copy, and its copies at rest moved to a bench of their own. The axon bench counts its settle, window and burst. ``.ci/run`` records the CPU of every run and prints the table.
+     - ``doc/bench_cpu.md`` from the clean-clone run on two cores; ``tests/test_bench_cpu.tcl``.

@@ -69,3 +69,18 @@ check load_periods_narrowed {[measure::whole_load_periods $edges {15 45 75}] eq 
 check load_periods_too_few {[measure::whole_load_periods $edges {45 75}] eq $edges} [measure::whole_load_periods $edges {45 75}]
 check load_periods_none {[measure::whole_load_periods $edges {}] eq $edges} ""
 check load_periods_bounded {[measure::whole_load_periods $edges {5 35 65 95 125} 0 110] eq {5 35 65 95}} [measure::whole_load_periods $edges {5 35 65 95 125} 0 110]
+
+# Phase files: names and numbers, every asked name present
+set dir [scratch_dir measure_phases]
+set path [file join $dir good.phases]
+set channel [open $path w]
+puts $channel "settle_spikes 30\nperiods 12\n\nopen 4.5e-4\nclose 6.3E-04"
+close $channel
+set phases [measure::read_phases $path {settle_spikes periods open close}]
+check phases_read {[dict get $phases periods] == 12 && near([dict get $phases close], 6.3e-4, 1e-9)} $phases
+expect_error phases_name_missing {measure::read_phases $path {settle_spikes step}}
+expect_error phases_file_missing {measure::read_phases [file join $dir none.phases] {open}}
+set channel [open [file join $dir garbled.phases] w]
+puts $channel "settle_spikes 30\nopen soon"
+close $channel
+expect_error phases_garbled {measure::read_phases [file join $dir garbled.phases] {settle_spikes}}

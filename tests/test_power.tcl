@@ -20,7 +20,18 @@ proc write_record {name stop vddn_current vddl_current} {
     lappend rows [list $stop 0.0 [apply $vddn_current $stop 0.0] [apply $vddl_current $stop 0.0] 0.3 1.2]
     write_table [file join $folder power.data] \
         {time v(xdut.spike) i(vvddn) i(vvddl) v(vddn) v(vddl)} $rows
+    write_phases $folder 31 4
     return $folder
+}
+
+# Write the phases that the deck reports: the settle's last spike and the periods after it,
+# each halt 0.4 us after its edge
+proc write_phases {folder settle periods} {
+    set open [expr {1e-4 + ($settle - 1) * 20e-6 + 1e-9 + 0.4e-6}]
+    set close [expr {$open + $periods * 20e-6}]
+    set channel [open [file join $folder power.phases] w]
+    puts $channel "settle_spikes $settle\nperiods $periods\nopen $open\nclose $close"
+    close $channel
 }
 
 proc expect_void {name folder} {
@@ -53,6 +64,22 @@ expect_void falling_drift [write_record falling 0.8e-3 {{t spike} {expr {-2e-9 *
 
 # Too short a record after the settle, a missing and a garbled record
 expect_void short_window [write_record short 0.75e-3 {{t spike} {expr {-2e-9}}} {{t spike} {expr {-20e-9}}}]
+
+# Phases that are missing, garbled, or name spikes other than the record's void the run
+set no_phases [write_record no_phases 0.8e-3 {{t spike} {expr {-2e-9}}} {{t spike} {expr {-20e-9}}}]
+file delete [file join $no_phases power.phases]
+expect_void missing_phases $no_phases
+set bad_phases [write_record bad_phases 0.8e-3 {{t spike} {expr {-2e-9}}} {{t spike} {expr {-20e-9}}}]
+set channel [open [file join $bad_phases power.phases] a]
+puts $channel "close soon"
+close $channel
+expect_void garbled_phases $bad_phases
+set shifted [write_record shifted 0.8e-3 {{t spike} {expr {-2e-9}}} {{t spike} {expr {-20e-9}}}]
+write_phases $shifted 30 4
+set channel [open [file join $shifted power.phases] a]
+puts $channel "open 6.905e-4"
+close $channel
+expect_void phases_off_record $shifted
 set missing [file join $dir missing]
 file mkdir $missing
 expect_void missing_record $missing

@@ -77,3 +77,21 @@ lassign [ramped_wave 50e-6 10] times values edges
 set result [spikes::energy $times $values [lrange $edges 0 end] 0.3]
 check static_ignores_ramp {near([dict get $result static_pa], 20.0, 0.01)} [dict get $result static_pa]
 check dynamic_positive {[dict get $result energy_dynamic_fj] > 0} [dict get $result energy_dynamic_fj]
+
+# The counted window starts at the settle's last edge and holds the counted periods
+set rises {}
+for {set k 0} {$k < 40} {incr k} {
+    lappend rises [expr {1e-4 + $k * 15e-6}]
+}
+set phases [dict create settle_spikes 30 periods 6 open [expr {[lindex $rises 29] + 0.3e-6}] close [expr {[lindex $rises 35] + 0.2e-6}]]
+set edges [spikes::window_edges $rises $phases]
+check window_first_edge {near([lindex $edges 0], [lindex $rises 29], 1e-9)} [lindex $edges 0]
+check window_last_edge {near([lindex $edges end], [lindex $rises 35], 1e-9)} [lindex $edges end]
+check window_periods {[llength $edges] == 7} [llength $edges]
+
+# A halt that does not follow its edge, a record shorter than the count, or no settle must fail
+expect_error window_halt_before_edge {spikes::window_edges $rises [dict replace $phases open [expr {[lindex $rises 29] - 0.1e-6}]]}
+expect_error window_halt_late {spikes::window_edges $rises [dict replace $phases close [expr {[lindex $rises 35] + 5e-6}]]}
+expect_error window_off_by_one {spikes::window_edges $rises [dict replace $phases settle_spikes 31]}
+expect_error window_short_record {spikes::window_edges [lrange $rises 0 33] $phases}
+expect_error window_no_settle {spikes::window_edges $rises [dict replace $phases settle_spikes 0]}
