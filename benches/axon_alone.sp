@@ -8,23 +8,18 @@ axon_alone: soma-driven axon and three code-7 dendrites, steady firing, silence 
 .include benches/bench_cells.spice
 
 * input mirror that turns off for the silence and on again for the burst
-.subckt switched_source out rail vss iin=0.5n tramp=10u t_on=0 t_off=1 t_again=2
-iref gate vss pwl(0 0 {t_on} 0 {t_on+tramp} {iin} {t_off} {iin} {t_off+tramp} 0 {t_again} 0 {t_again+tramp} {iin})
+* The control block writes the switching times into the DC sources at off and again, because
+* ngspice does not re-arm the breakpoints of an altered pwl source. Each switch is a 10 us ramp.
+.func ramp(t) {min(max(t / 10u, 0), 1)}
+.subckt switched_source out rail vss off again iin=0.5n t_on=0
+bref gate vss i = {iin} * (ramp(time - {t_on}) - ramp(time - v(off)) + ramp(time - v(again)))
 xdiode gate gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xout out gate rail rail sg13_lv_pmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends switched_source
 
-* The firing window opens 2 ms after reset is released, five mirror time constants of the
-* slow corner, and the burst follows 40 ms without input.
 .param t_release = 0.52m
-.param t_window = 2.6m
-.param t_close = 3.6m
-.param t_burst = 43.6m
-.param t_stop = 45.6m
 .csparam supply = {vdd}
-.csparam window_start = {t_window}
-.csparam window_end = {t_close}
-.csparam burst_start = {t_burst}
+.csparam release = {t_release}
 
 * supplies, VDDL first; soma, axon, dendrites and mux on their own meters
 vvddl vddl 0 pwl(0 0 10u {vddl})
@@ -36,7 +31,9 @@ vmeter_mux vddn vddn_mux 0
 vrail_in rail_in 0 pwl(0 0 10u 0 20u {vdd})
 
 * soma at code 0 with 0.5 nA, held in reset until vk has settled
-xin in_src rail_in 0 switched_source iin=0.5n t_on=20u t_off={t_close} t_again={t_burst}
+vinput_off input_off 0 1
+vinput_again input_again 0 1
+xin in_src rail_in 0 input_off input_again switched_source iin=0.5n t_on=20u
 vmeter_in in_src mem 0
 xbias ibias vddn_soma 0 bias_source
 vreset reset_src 0 pwl(0 0 10u {vddl} {t_release} {vddl} {t_release+10n} 0)
@@ -79,27 +76,126 @@ vden_c den_c 0 0.1
 vtest_i test_i 0 0
 vtest_o test_o 0 0.1
 
-* Relax reltol for this deck. The whole neuron takes steps of a few ps at every level-shifter
-* edge, and 1e-4 cost over 40 CPU-minutes at tt; trapezoidal integration at 1e-3 stops with
-* "timestep too small" at slow and fast.
-.option reltol=3e-4
-
 .control
 set num_threads=1
 save v(vp) v(in) v(vddn) v(xaxon.sense) i(vden_a) i(vmeter_axon) i(vmeter_den) i(vmeter_mux) i(vmeter_in)
-* Limit the step to 5 us, which the silence allows and the spikes override.
-tran 0.5u 45.6m 0 5u
+
+* counts that time the run
+let settle_spikes = 30
+let window_periods = 16
+let burst_spikes = 10
+let gap = 0.5m
+let silence = 40m
+
+* Halt at every edge of the soma output. Phase 0 settles, 1 is the steady window, 2 the
+* silence, 3 the burst and 4 the steady period after its tenth spike. In phases 0, 1 and 3
+* limit is the cap on the gap between spikes, in phases 2 and 4 the end of the phase.
 let half = supply / 2
+let phase = 0
+let spikes = 0
+let high = 0
+let window_start = 0
+let window_middle = 0
+let window_end = 0
+let period = 0
+let burst_start = 0
+let burst_stop = 0
+let limit = release + gap
+stop when v(in) > $&half
+stop when time > $&limit
+* Limit the step to 5 us, which the silence allows and the spikes override.
+tran 0.5u 1 0 5u
+while phase lt 5
+  let now = time[length(time)-1]
+  let trace = v(in)
+  let high_now = trace[length(trace)-1] gt half
+  let rise = (high_now gt high) and (now gt release)
+  let high = high_now
+  if rise
+    let spikes = spikes + 1
+  end
 
-* steady firing: period from the first four whole periods of the window
-meas tran rise_first when v(in)=half rise=1 td=$&window_start
-meas tran rise_fifth when v(in)=half rise=5 td=$&window_start
-let period = (rise_fifth - rise_first) / 4
-let spikes = (window_end - window_start) / period
-echo "axon_alone: steady period $&period s, $&spikes spikes in the window"
+  * stop a run whose neuron falls silent
+  let counting = (phase eq 0) or (phase eq 1) or (phase eq 3)
+  if counting
+    if rise
+      let limit = now + gap
+    else
+      if now ge limit
+        echo "error: no spike in the $&gap s before $&now s in phase $&phase, so the run stops at its cap"
+        quit 1
+      end
+    end
+  end
 
-* dendrite A and the supplies over the window, in two halves
-let window_middle = (window_start + window_end) / 2
+  * open the window after the settle
+  if (phase eq 0) and rise
+    if spikes eq settle_spikes
+      let window_start = now
+      let spikes = 0
+      let phase = 1
+      echo "axon_alone: window opens after $&settle_spikes spikes at $&now s"
+    end
+  end
+
+  * close it at a spike and switch the input off for the silence
+  if (phase eq 1) and rise
+    if spikes eq window_periods / 2
+      let window_middle = now
+    end
+    if spikes eq window_periods
+      let window_end = now
+      let period = (window_end - window_start) / window_periods
+      let burst_start = now + silence
+      alter vinput_off dc = $&now
+      alter vinput_again dc = $&burst_start
+      let spikes = 0
+      let limit = burst_start
+      let phase = 2
+      echo "axon_alone: window closes after $&window_periods periods at $&now s, input off"
+    end
+  end
+
+  * count the burst from the end of the silence
+  if phase eq 2
+    if now ge burst_start
+      echo "axon_alone: $&spikes spikes in the silence, input on again at $&now s"
+      let spikes = 0
+      let limit = now + gap
+      let phase = 3
+    end
+  end
+
+  * run one steady period past the last burst spike
+  if (phase eq 3) and rise
+    if spikes eq burst_spikes
+      let burst_stop = now + period
+      let limit = burst_stop
+      let phase = 4
+      echo "axon_alone: burst spike $&burst_spikes at $&now s"
+    end
+  end
+  if phase eq 4
+    if now ge burst_stop
+      let phase = 5
+    end
+  end
+
+  * re-arm on the other side of the edge
+  if phase lt 5
+    delete all
+    if high
+      stop when v(in) < $&half
+    else
+      stop when v(in) > $&half
+    end
+    stop when time > $&limit
+    resume
+  end
+end
+
+* steady firing over the window, in two halves
+let spikes = window_periods
 meas tran den_a_first avg i(vden_a) from=$&window_start to=$&window_middle
 meas tran den_a_second avg i(vden_a) from=$&window_middle to=$&window_end
 meas tran den_a_mean avg i(vden_a) from=$&window_start to=$&window_end
@@ -160,7 +256,7 @@ let static_den_pa = static_den * 1e12
 let static_mux_pa = static_mux * 1e12
 
 * withhold every figure when A's mean moves more than 2% between the window halves
-if settled_pct > 2
+if settled_pct gt 2
   echo "axon_alone: dendrite A is not settled, the window halves differ by $&settled_pct %"
   print settled_pct
 else
