@@ -109,20 +109,26 @@ proc crosstalk::figures {times values edges phases {load_edges {}}} {
     }
     set kick [lrange $after 0 $kick_periods]
 
-    # Check that both windows are settled
+    # Where the load fires at least three times in a window, the means and the settled check
+    # take the whole load periods inside it, as the spikes bench does: each load spike moves
+    # about 1 fC through the meter, which A pays back over the load's period, while the packet
+    # ripple of a neuron period is far smaller. A window where the load fires less often keeps
+    # its whole neuron periods. Each half of the settled check is whole periods of the same
+    # kind, split at a spike.
     foreach name {before settled} {
-        set drift [measure::halves_pct $times $values [set $name]]
+        set window [set $name]
+        set whole [measure::whole_load_periods $window $load_edges [lindex $window 0] [lindex $window end]]
+        set drift [measure::halves_pct $times $values $whole]
         if {abs($drift) > $settle_limit_pct} {
             error "dendrite A is not settled in the $name window: halves differ by [format %.2f $drift]%"
         }
         dict set result ${name}_drift_pct $drift
-        dict set result ${name}_periods [expr {[llength [set $name]] - 1}]
-        dict set result ${name}_loads [llength [measure::between $load_edges [lindex [set $name] 0] [lindex [set $name] end]]]
+        dict set result ${name}_periods [expr {[llength $window] - 1}]
+        dict set result ${name}_loads [llength [measure::between $load_edges [lindex $window 0] [lindex $window end]]]
+        dict set result ${name}_load_periods [expr {$whole eq $window ? 0 : [llength $whole] - 1}]
+        set mean_$name [measure::mean_over_edges $times $values $whole]
     }
-
-    set mean_before [measure::mean_over_edges $times $values $before]
     set mean_kick [measure::mean_over_edges $times $values $kick]
-    set mean_settled [measure::mean_over_edges $times $values $settled]
     set shift [measure::change_pct $mean_before $mean_settled]
     dict set result before_pa [expr {$mean_before * 1e12}]
     dict set result after_pa [expr {$mean_settled * 1e12}]

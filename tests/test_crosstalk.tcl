@@ -116,6 +116,43 @@ set result [crosstalk::figures $times $values $edges $phases $load_edges]
 check load_count_before {[dict get $result before_loads] == 5} [dict get $result before_loads]
 check load_count_settled {[dict get $result settled_loads] == 5} [dict get $result settled_loads]
 
+# A load that fires every 2.4 neuron periods moves 1 fC through the meter in the 10 us after
+# each of its spikes and pays it back over the rest of its period. Split at the middle
+# neuron spike, a window's halves differ by more than the settled check allows; with the
+# load's edges the means and halves take whole load periods and give the step's shift.
+set load_period [expr {2.4 * $period}]
+set load_edges {}
+for {set t 105e-6} {$t < [lindex $edges end] + $period} {set t [expr {$t + $load_period}]} {
+    lappend load_edges $t
+}
+proc with_load {times values load_edges load_period} {
+    set charge 1e-15
+    set burst 10e-6
+    set loaded {}
+    set index 0
+    foreach t $times value $values {
+        while {$index + 1 < [llength $load_edges] && [lindex $load_edges [expr {$index + 1}]] <= $t} {
+            incr index
+        }
+        set since [expr {$t - [lindex $load_edges $index]}]
+        if {$t < [lindex $load_edges 0]} {
+            lappend loaded $value
+        } elseif {$since < $burst} {
+            lappend loaded [expr {$value + $charge / $burst}]
+        } else {
+            lappend loaded [expr {$value - $charge / ($load_period - $burst)}]
+        }
+    }
+    return $loaded
+}
+lassign [synthetic $edges $step 1.03 0.0] times values
+set loaded [with_load $times $values $load_edges $load_period]
+expect_error load_ripple_neuron_halves {crosstalk::figures $times $loaded $edges $phases}
+set result [crosstalk::figures $times $loaded $edges $phases $load_edges]
+check load_ripple_shift {near([dict get $result shift_pct], 3.0, 0.3)} [dict get $result shift_pct]
+check load_ripple_load_periods {[dict get $result before_load_periods] >= 3
+    && [dict get $result settled_load_periods] >= 3} $result
+
 # Phases files
 set folder [scratch_dir crosstalk]
 proc write_phases {path phases} {
