@@ -35,22 +35,13 @@ cout sdo vss 10f
 
 * Counter with the bench's clock, window and shift sequence
 * clock_start and window_end are DC requests that the deck's control block raises at a
-* halt. The sequence answers on its own clock, and its edges leave through the same
-* 10 ns bridges, so no source of the deck changes its timing during a run.
-.subckt counter_bench_cosim clk rst_n spike win shift sdo clock_start window_end
-+ clk_src win_src shift_src vddl vss
-ain [clk rst_n spike win shift clock_start window_end]
-+ [clk_a rst_n_a spike_a win_a shift_a start_a end_a] counter_in
-afilter_clk clk_a clk_d counter_filter
+* halt. The clock, window and shift lines and sdo stay inside the co-simulation, which
+* writes the window's edges and the shifted-out bits to counter_bench.txt. Carried out
+* through bridges, every clock edge truncated an analog step, cost about 80 time points
+* and at times sent Icarus back in time when the shortened step was rejected.
+.subckt counter_bench_cosim rst_n spike clock_start window_end vddl vss
+ain [rst_n spike clock_start window_end] [rst_n_a spike_a start_a end_a] counter_in
 afilter_rst rst_n_a rst_n_d counter_filter
 afilter_spike spike_a spike_d counter_filter
-afilter_win win_a win_d counter_filter
-afilter_shift shift_a shift_d counter_filter
-acounter [clk_d rst_n_d spike_d win_d shift_d start_a end_a]
-+ [sdo_d clk_drive win_drive shift_drive] counter_bench_rtl
-aout [sdo_d clk_drive win_drive shift_drive] [sdo_src clk_src win_src shift_src] counter_out
-
-* output stage of the flop driving the pin
-rout sdo_src sdo 1k
-cout sdo vss 10f
+acounter [rst_n_d spike_d start_a end_a] NULL counter_bench_rtl
 .ends

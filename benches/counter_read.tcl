@@ -71,3 +71,55 @@ proc counter_read::pulses {times signal level from to} {
     }
     return [llength [measure::between [measure::crossings $times $signal $level 1] $from $to]]
 }
+
+# Read the record of the co-simulated bench sequence: the window's edges in seconds and
+# the count from the bits it took off sdo, MSB first. A missing or repeated line, a bit
+# out of order, a bit that is neither 0 nor 1 or a window that does not close before the
+# shift-out ends fails.
+proc counter_read::record {path {bits 12}} {
+    if {![file exists $path]} {
+        error "counter_read: the bench sequence wrote no record $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+
+    set record [dict create]
+    set next [expr {$bits - 1}]
+    set count 0
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[regexp {^(window_open|window_close|end) (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value] || [dict exists $record $name]} {
+                error "counter_read: $path, line $row: '$line' is repeated or not a time"
+            }
+            dict set record $name $value
+        } elseif {[regexp {^bit (\d+) (\S+)$} $line -> index value]} {
+            if {$index != $next || ![dict exists $record window_close] || [dict exists $record end]} {
+                error "counter_read: $path, line $row: bit $index is out of order"
+            }
+            if {$value ni {0 1}} {
+                error "counter_read: $path, line $row: sdo read '$value', neither 0 nor 1"
+            }
+            set count [expr {2 * $count + $value}]
+            incr next -1
+        } else {
+            error "counter_read: $path, line $row: '$line' is not a record line"
+        }
+    }
+    foreach name {window_open window_close end} {
+        if {![dict exists $record $name]} {
+            error "counter_read: $path has no $name"
+        }
+    }
+    if {$next != -1} {
+        error "counter_read: $path holds [expr {$bits - 1 - $next}] bits, expected $bits"
+    }
+    if {[dict get $record window_open] >= [dict get $record window_close]
+            || [dict get $record window_close] >= [dict get $record end]} {
+        error "counter_read: $path: the window's edges and the end are out of order"
+    }
+    dict set record count $count
+    return $record
+}

@@ -85,12 +85,13 @@ let step_settle_spikes = 16
 let window_least = 12
 let window_most = 120
 let loads_needed = 4
+let arm_most = 30
 let gap = 0.5m
 
 * Halt at every edge of the spike and of A's load. Phase 0 is the settle, 1 the window
 * before the step, 2 the settle after it, 3 the settled window. A window closes at a spike
-* after an even number of periods, once it holds at least loads_needed load spikes, or
-* none at all when the load is silent.
+* after an even number of periods, once it holds at least loads_needed load spikes with
+* the one just before it, or none at all when the load is silent.
 let half = supply / 2
 let phase = 0
 let spikes = 0
@@ -98,6 +99,9 @@ let loads = 0
 let periods = 0
 let spike_high = 0
 let load_high = 0
+let armed = 0
+let arm_periods = 0
+let load_seen = 0
 let step_at = 0
 let step = 0
 let before_open = 0
@@ -133,9 +137,10 @@ while phase lt 4
     end
   end
 
-  * count load spikes inside a window
+  * count load spikes, and mark one for a window that waits for it
   if load_rise
     let loads = loads + 1
+    let load_seen = 1
   end
 
   * step B and C half a period after the first window
@@ -154,18 +159,32 @@ while phase lt 4
     let spikes = spikes + 1
     let periods = periods + 1
 
-    * open a window after its settle
-    let opening = 0
+    * After its settle, a window waits for a load spike and opens at the next spike of the
+    * neuron, so that its first load period begins just before it. A load silent for
+    * arm_most periods opens it with no load spike.
+    let settled = 0
     if phase eq 0
-      let opening = spikes eq settle_spikes
+      let settled = spikes ge settle_spikes
     end
     if phase eq 2
-      let opening = spikes eq step_settle_spikes
+      let settled = spikes ge step_settle_spikes
+    end
+    let opening = 0
+    if settled
+      if armed
+        let arm_periods = arm_periods + 1
+        let opening = load_seen or (arm_periods ge arm_most)
+      else
+        let armed = 1
+        let arm_periods = 0
+        let load_seen = 0
+      end
     end
     if opening
       let phase = phase + 1
+      let armed = 0
       let periods = 0
-      let loads = 0
+      let loads = load_seen
       if phase eq 1
         let before_open = now
       else

@@ -110,14 +110,17 @@ proc crosstalk::figures {times values edges phases {load_edges {}}} {
     set kick [lrange $after 0 $kick_periods]
 
     # Where the load fires at least three times in a window, the means and the settled check
-    # take the whole load periods inside it, as the spikes bench does: each load spike moves
-    # about 1 fC through the meter, which A pays back over the load's period, while the packet
-    # ripple of a neuron period is far smaller. A window where the load fires less often keeps
-    # its whole neuron periods. Each half of the settled check is whole periods of the same
-    # kind, split at a spike.
+    # take the whole load periods of the window, as the spikes bench does: each load spike
+    # moves about 1 fC through the meter, which A pays back over the load's period, while the
+    # packet ripple of a neuron period is far smaller. The deck opens a window at the first
+    # spike after a load spike, so the first load period may begin in the period before it.
+    # A window where the load fires less often keeps its whole neuron periods. Each half of
+    # the settled check is whole periods of the same kind, split at a spike.
     foreach name {before settled} {
         set window [set $name]
-        set whole [measure::whole_load_periods $window $load_edges [lindex $window 0] [lindex $window end]]
+        set earlier [measure::between $edges -1e300 [lindex $window 0]]
+        set low [expr {[llength $earlier] > 0 ? [lindex $earlier end] : [lindex $window 0]}]
+        set whole [measure::whole_load_periods $window $load_edges $low [lindex $window end]]
         set drift [measure::halves_pct $times $values $whole]
         if {abs($drift) > $settle_limit_pct} {
             error "dendrite A is not settled in the $name window: halves differ by [format %.2f $drift]%"

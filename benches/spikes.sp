@@ -60,34 +60,28 @@ xload_a mem_a next_a reset rail_a 0 next_stage
 xload_b den_b next_b reset rail_b 0 next_stage
 xload_c den_c next_c reset rail_c 0 next_stage
 
-* counter pins and bench clock through 1 kOhm with 10 ns edges
-* The co-simulated sequence makes the clock, window and shift edges once the control block
-* raises its DC requests, and idles with no clock until then.
+* counter reset through 1 kOhm with 10 ns edges, and the sequence's two DC requests
+* The co-simulated sequence runs the clock, window and shift-out inside the co-simulation
+* once the control block raises clock_start, and idles with no clock until then.
 cspike_l spike_l 0 5f
 vrst rst_src 0 pwl(0 0 10u {vddl} 15u {vddl} 15.01u 0 40u 0 40.01u {vddl})
+rrst rst_src rst_n 1k
+crst rst_n 0 10f
 vclock_start clock_start 0 0
 vwindow_end window_end 0 0
 rclock_start clock_start 0 1g
 rwindow_end window_end 0 1g
-rclk clk_src clk 1k
-rrst rst_src rst_n 1k
-rwin win_src win 1k
-rshift shift_src shift 1k
-cclk clk 0 10f
-crst rst_n 0 10f
-cwin win 0 10f
-cshift shift 0 10f
-xcount clk rst_n spike_l win shift sdo clock_start window_end clk_src win_src shift_src vddl 0
-+ counter_bench_cosim
+xcount rst_n spike_l clock_start window_end vddl 0 counter_bench_cosim
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+save v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(vddn) v(vddl)
 
 * Counts that time the run. The settle is about five mirror time constants, which are five
-* to eight spike periods at every corner. The window then holds whole load periods.
+* to eight spike periods at every corner. The window then holds whole load periods, and the
+* counter counts over the same periods.
 * At tt, the slowest to settle, dendrite A's halves agreed within 0.2% after 24 spikes.
 let half = supply / 2
 let settle_spikes = 24
@@ -127,6 +121,7 @@ while close eq 0
     if periods eq 0
       let open = now
       let loads = 0
+      alter vclock_start dc = $&logic
     end
     if periods ge window_most
       echo "error: $&loads load spikes in $&periods periods after the settle, so the run stops at its cap"
@@ -158,21 +153,15 @@ while close eq 0
     resume
   end
 end
-let period = (close - open) / periods
 echo "spikes: settled after $&settle_spikes spikes at $&open s, then $&periods periods and $&loads load spikes to $&close s"
 
-* Count with the clock running: ten lead cycles, then a window of at least two periods
+* The counter's clock started with the window, whose count opens after ten lead cycles
+* (5 us, under one period at every corner). Close it at this spike, four cycles after the
+* request, and run on through the shift-out: 4 + 6 + 12 cycles and a margin.
 let clock = 500n
-let window_time = (10 + ceil(2 * period / clock)) * clock
-alter vclock_start dc = $&logic
-delete all
-let request = now + window_time
-stop when time > $&request
-resume
 alter vwindow_end dc = $&logic
 delete all
-let now = time[length(time)-1]
-let finish = now + 24 * clock
+let finish = now + 30 * clock
 stop when time > $&finish
 resume
 
@@ -180,6 +169,6 @@ echo "settle_spikes $&settle_spikes" > spikes.phases
 echo "periods $&periods" >> spikes.phases
 echo "open $&open" >> spikes.phases
 echo "close $&close" >> spikes.phases
-wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(clk) v(win) v(shift) v(sdo) v(vddn) v(vddl)
+wrdata spikes.data v(xdut.spike) v(next_a) i(vvddn) i(vvddl) i(vmeter_a) i(vmeter_in) v(vddn) v(vddl)
 .endc
 .end

@@ -33,6 +33,8 @@ proc spikes::energy {times supply edges volts} {
 
 # Spike edges of the counted window: the edge that ended the settle and the following periods
 # The deck halts at the first time point past each edge, so each edge lies just before its halt.
+# The deck's echo writes a halt to six significant digits, so a halt may read up to half a unit
+# of its sixth digit, 5e-6 of its value, below its edge.
 proc spikes::window_edges {rises phases {slack 2e-6}} {
     set first [expr {int([dict get $phases settle_spikes]) - 1}]
     set periods [expr {int([dict get $phases periods])}]
@@ -44,7 +46,7 @@ proc spikes::window_edges {rises phases {slack 2e-6}} {
         error "the record holds [llength $rises] spikes, fewer than the [expr {$first + $periods + 1}] the deck counted"
     }
     foreach edge [list [lindex $edges 0] [lindex $edges end]] halt [list [dict get $phases open] [dict get $phases close]] {
-        if {$edge > $halt || $halt - $edge > $slack} {
+        if {$edge > $halt * (1 + 1e-5) || $halt - $edge > $slack} {
             error "spike edge at $edge s does not match the deck's halt at $halt s"
         }
     }

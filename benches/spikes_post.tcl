@@ -11,12 +11,13 @@ measure::run {
     set vddn [lindex [measure::column $table v(vddn)] end]
     set vddl [lindex [measure::column $table v(vddl)] end]
 
-    # Find the counting window on the counter's win pin
-    set win [measure::column $table v(win)]
-    set open [lindex [measure::crossings $time $win [expr {$vddl / 2}] 1] 0]
-    set close [lindex [measure::crossings $time $win [expr {$vddl / 2}] -1] 0]
-    if {$open eq {} || $close eq {}} {
-        error "the counting window has no edges"
+    # Take the counting window and the count from the bench sequence's record
+    set record [counter_read::record [file join $env(SIGNOFF_DIR) counter_bench.txt]]
+    set open [dict get $record window_open]
+    set close [dict get $record window_close]
+    set count [dict get $record count]
+    if {$open < [dict get $phases open] || [dict get $record end] > [lindex $time end]} {
+        error "the counting window of the record does not lie between the settle and the end of this run"
     }
 
     # Count spikes at the axon's VDDN output in the counting window
@@ -26,9 +27,6 @@ measure::run {
     set spikes [llength [measure::between $rises $open $close]]
     measure::figure spikes $spikes
 
-    # Read the counter's result from its shifted-out bits
-    set count [counter_read::count $time [measure::column $table v(clk)] \
-        [measure::column $table v(shift)] [measure::column $table v(sdo)] $vddl]
     measure::figure count $count
     measure::figure count_error [expr {abs($count - $spikes)}]
 

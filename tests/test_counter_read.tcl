@@ -73,6 +73,53 @@ set seen [counter_read::pulses $times $spike 0.15 2e-6 8e-6]
 report pulses_in_span [expr {$seen == 3}] "counted $seen, expected 3"
 expect_error pulses_empty {counter_read::pulses {} {} 0.15 0 1}
 
+# Records of the co-simulated bench sequence, written here line by line
+proc write_record {name lines} {
+    set folder [file join [file dirname $::here] build tests counter_record]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+    return $path
+}
+proc record_lines {bits} {
+    set lines {"window_open 1.000000000e-04" "window_close 3.000000000e-04"}
+    set k [llength $bits]
+    foreach bit $bits {
+        incr k -1
+        lappend lines "bit $k $bit"
+    }
+    lappend lines "end 3.100000000e-04"
+    return $lines
+}
+set good [record_lines {0 0 0 0 0 0 0 1 0 1 1 1}]
+if {[catch {counter_read::record [write_record good.txt $good]} record]} {
+    report record_count 0 "raised: $record"
+} else {
+    report record_count [expr {[dict get $record count] == 23 && [dict get $record window_open] == 1e-4
+        && [dict get $record window_close] == 3e-4}] $record
+}
+proc expect_record_error {name lines} {
+    if {[catch {counter_read::record [write_record $name.txt $lines]} message]} {
+        report $name 1
+    } else {
+        report $name 0 "no error, returned '$message'"
+    }
+}
+expect_record_error record_x_bit [lreplace $good 5 5 "bit 8 x"]
+expect_record_error record_bit_missing [lreplace $good 5 5]
+expect_record_error record_bits_swapped [lreplace $good 5 6 [lindex $good 6] [lindex $good 5]]
+expect_record_error record_no_close [lreplace $good 1 1]
+expect_record_error record_no_end [lrange $good 0 end-1]
+expect_record_error record_garbled [linsert $good 3 "bit eleven 1"]
+expect_record_error record_window_reversed [lreplace $good 0 1 "window_open 3.0e-04" "window_close 1.0e-04"]
+if {[catch {counter_read::record [file join [file dirname $here] build tests counter_record none.txt]}]} {
+    report record_missing 1
+} else {
+    report record_missing 0 "no error for a missing record"
+}
+
 # Co-simulate five spikes and read them back, with one shift clock edge pausing just below
 # half VDDL. A bridge that sends X there clocks the RTL twice and reads 10.
 puts "co-simulated readout through d_cosim"

@@ -89,6 +89,11 @@ check window_first_edge {near([lindex $edges 0], [lindex $rises 29], 1e-9)} [lin
 check window_last_edge {near([lindex $edges end], [lindex $rises 35], 1e-9)} [lindex $edges end]
 check window_periods {[llength $edges] == 7} [llength $edges]
 
+# A halt written to six significant digits may read just below its edge
+set rounded [dict replace $phases open [format %.5e [expr {[lindex $rises 29] - 4e-6 * [lindex $rises 29]}]]]
+set edges [spikes::window_edges $rises $rounded]
+check window_rounded_halt {near([lindex $edges 0], [lindex $rises 29], 1e-9)} [lindex $edges 0]
+
 # A halt that does not follow its edge, a record shorter than the count, or no settle must fail
 expect_error window_halt_before_edge {spikes::window_edges $rises [dict replace $phases open [expr {[lindex $rises 29] - 0.1e-6}]]}
 expect_error window_halt_late {spikes::window_edges $rises [dict replace $phases close [expr {[lindex $rises 35] + 5e-6}]]}
