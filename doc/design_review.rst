@@ -205,12 +205,12 @@ The whole-neuron benches first ran records of fixed length, sized for the slow c
    * - RC1
      - high
      - A run that ends on a spike count closes the counter's window at any clock phase and stops before the shift-out (3 + 12 clocks and a level-shifter delay of 4.6 us at slow), so ``count_error`` has no value. Where nothing fires, a counted run goes on to its time-out.
-     - Only the settle and the analog window are counted. The counter's window and shift-out follow the co-simulated bench clock, which starts after the analog window: ten lead cycles, whole cycles over at least two measured periods, and 24 cycles for the shift-out. Every counted phase has a cap that fails the run (no spike for 1 ms in the spikes and power benches or 0.5 ms in the others, and a most number of window periods). The quiet bench keeps its 2 ms.
+     - Only the settle and the analog window are counted. The co-simulated bench sequence starts the 2 MHz clock when the settle ends, opens the counter's window on a falling edge ten cycles later, and closes it on the fourth falling edge after the spike that ends the analog window, so the counter's window is whole clock cycles over the same periods. The shift-out follows on clock edges, and the sequence records the window's edges and the bits it took off ``sdo``. Every counted phase has a cap that fails the run (no spike for 1 ms in the spikes and power benches or 0.5 ms in the others, and a most number of window periods). The quiet bench keeps its 2 ms.
      - spikes bench at every corner (``count_error``); ``tests/test_counted_timing.tcl``, which runs the spikes bench with no input and expects it to fail at its cap.
    * - RC2
      - high
      - At tt the load fires once every three to five neuron periods, so a five-spike window splits 14% apart against the 2% settled check, and an odd count adds 2.4% of packet ripple.
-     - Each analog window holds at least 12 neuron periods and closes at a spike after an even number of them, once at least four load spikes (three whole load periods) lie inside, or none where the load stays silent. The settled check splits whole load periods.
+     - Each analog window holds at least 12 neuron periods and closes at a spike after an even number of them, once at least four load spikes (three whole load periods) lie inside, or none where the load stays silent; a crosstalk window opens at the first spike after a load spike. Where the load fires, the settled check and the crosstalk means take the whole load periods of the window, split at a load spike.
      - spikes and crosstalk benches' settled checks (``settle_pct``, ``before_drift_pct``, ``settled_drift_pct``) at every corner; window cases of ``tests/test_spikes.tcl`` and ``tests/test_crosstalk.tcl``.
    * - RC5
      - high

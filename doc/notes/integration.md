@@ -18,13 +18,13 @@ Every simulation therefore uses `reltol=1e-4 method=gear abstol=1e-15 chgtol=1e-
 
 The first full run voided the crosstalk bench at tt: the halves of the settled window differed by 6.5%, although A's mean over blocks of ten neuron periods stayed within 1% from 0.8 ms to the end. The next-stage soma on `den_a` fires about every 80 us at tt, and each of its spikes moves about 1 fC through the meter in the 10 us around it, which A pays back over the rest of the load's period. A window of 20 neuron periods holds only four or five load periods, so a half with one load spike more reads several percent high.
 
-Each window of the spikes and crosstalk benches is therefore widened to whole periods of the load where the load fires at least three times in it, moving each end out to the nearest load spike (in, where the record or the code step lies in the way). Where the load does not fire, as at fast, the window keeps whole periods of the neuron. `tests/test_crosstalk.tcl` holds a case with a load that moves charge every 80 us, which fails the settled check without the load's edges and gives the right shift with them.
+Each window of the spikes and crosstalk benches is therefore widened to whole periods of the load where the load fires at least three times in it, moving each end out to the nearest load spike (in, where the record or the code step lies in the way). Where the load does not fire, as at fast, the window keeps whole periods of the neuron. Since the benches are timed by counts (section "Benches timed by counts"), the deck chooses each window and the post script takes the whole load periods inside it. `tests/test_crosstalk.tcl` holds a case with a load that moves 1 fC every 2.4 neuron periods, which fails the settled check without the load's edges and gives the step's shift within 0.12 points with them.
 
 ## The co-simulated counter voids the spikes bench with a time reversal
 
 The second full run voided the spikes bench at tt: the ngspice log held two lines "Error: time reversal (2.006108161 ms -> 2.006106801 ms) in Icarus Shim VPI", at the clock edge of the shift-out where `sdo` first changes. When ngspice rejects an analog step after the co-simulated counter has run to its end, Icarus is already ahead of the new target time, and the shim reports an error once it is ahead by more than one tick of the simulation precision. With `timescale 1ns/1ps` a tick was 1 ps, against a rejected step of 1.4 ns. A 10 ns edge on the bridge into `sdo` did not change the instant or the error.
 
-The counter has no delays of its own, so its precision only sets how finely Icarus follows ngspice. `rtl/spike_counter.sv` now has `timescale 10ns/10ns`, and a rejected step shorter than 10 ns passes without the error. The count is unchanged (28 spikes, count 28, in the voided run's own record).
+The counter has no delays of its own, so its precision only sets how finely Icarus follows ngspice. `rtl/spike_counter.sv` now has `timescale 10ns/10ns`, and a rejected step shorter than 10 ns passes without the error. The count is unchanged (28 spikes, count 28, in the voided run's own record). The counted spikes bench met the error again with its clock in the co-simulation; the section "Benches timed by counts" gives that case.
 
 ## The level shifter rang at every spike and slowed every whole-neuron run
 
@@ -34,13 +34,13 @@ A whole neuron at tt took 620 to 840 time steps a spike, and the power deck with
 
 The power bench simulates the routed counter as 131 standard cells, 1254 transistors, beside the neuron's few hundred. Every Newton iteration evaluates all of them, so an iteration costs 7.8 ms against 0.9 ms for the neuron alone, and each spike period takes about 900 accepted time steps at reltol 1e-4, 250 more than without the counter. The bench's deck run to 1.8 ms at reltol 1e-4 (`signoff sim`, tt) took 52 min.
 
-The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck sets reltol to 3e-4 for itself, and the bench then takes about 15 min. The 0.8 ms bench read 30.190 nW in all, against 30.193 nW over 1.5 to 1.8 ms of the 1.8 ms run at reltol 1e-4, and without the counter the two settings agreed within 0.4% on every figure (total 4.239 against 4.226 nW). A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
+The bench therefore runs to 0.8 ms. The power row is judged at tt alone, where VDDN (the part that settles with `vp`) comes within 1% of its 1.8 ms value 0.55 ms after the input starts, and the total moves by 0.4% from the first spikes to the end. The post script averages whole periods from 0.7 ms and voids the run when VDDN differs by more than 2% between the window's halves. The deck set reltol to 3e-4 for itself, and the bench then took about 15 min. Since the benches are timed by counts it runs at the project's 1e-4 and settles on 16 spikes (section "Benches timed by counts"). The 0.8 ms bench read 30.190 nW in all, against 30.193 nW over 1.5 to 1.8 ms of the 1.8 ms run at reltol 1e-4, and without the counter the two settings agreed within 0.4% on every figure (total 4.239 against 4.226 nW). A reltol of 1e-3 stopped with "timestep too small" on `spike_l`, and trapezoidal integration stopped on the input mirror's gate.
 
 ## Tolerances of the whole-neuron decks after the redesign
 
 With the redesigned soma, axon and level shifter, the spikes deck at tt ran over 40 CPU-minutes at the project's `reltol=1e-4 method=gear` and was stopped (working run on the schematic). A run of the same deck at fast to 0.3 ms took 4.2 CPU-minutes and 27 200 time points, of which 20 900 were steps below 1 ns, nearly all within a few ns of a level-shifter edge, where the VDDL nodes swing 1.3 V in about 0.2 ns. Removing the level shifter's pulsed helpers saved only 9% there and broke its edge at slow (3.5 ns), so they stay.
 
-`reltol=1e-3 method=trap` reproduced the tt figures (41 spikes, count exact, 14 next-stage spikes, 10.35 fJ) in about 12 CPU-minutes, but stopped with "timestep too small" at slow (1.28 ms) and fast (0.13 ms), first on the bench input mirror's gate node and, after that node got 10 fF, elsewhere. `reltol=1e-3 method=gear` ran at slow (6 spikes, count exact, one next-stage spike) but stopped at fast at 0.239 ms and took longer than trapezoidal integration at tt. The spikes, crosstalk and axon_alone decks therefore set `reltol=3e-4` for themselves, which took 3.0 CPU-minutes for the same 0.3 ms at fast. Their CPU against the budgets is in `doc/bench_cpu.md`.
+`reltol=1e-3 method=trap` reproduced the tt figures (41 spikes, count exact, 14 next-stage spikes, 10.35 fJ) in about 12 CPU-minutes, but stopped with "timestep too small" at slow (1.28 ms) and fast (0.13 ms), first on the bench input mirror's gate node and, after that node got 10 fF, elsewhere. `reltol=1e-3 method=gear` ran at slow (6 spikes, count exact, one next-stage spike) but stopped at fast at 0.239 ms and took longer than trapezoidal integration at tt. The spikes, crosstalk and axon_alone decks therefore set `reltol=3e-4` for themselves, which took 3.0 CPU-minutes for the same 0.3 ms at fast. That setting stopped runs later (next sections), and every deck now runs at the project's 1e-4, with its CPU cut by counts instead (section "Benches timed by counts").
 
 ## A DC sweep inside a whole-neuron deck
 
@@ -67,17 +67,17 @@ With the redesigned soma, the crosstalk deck stopped with "timestep too small" a
 
 **Fix.** The crosstalk deck keeps the project's reltol of 1e-4. The full-length deck ran through at tt (38 CPU-minutes) and at slow (11 CPU-minutes) in working runs. Both were voided by the post script's window rules, which the next note takes up.
 
-The spikes deck keeps 3e-4. At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit is now 90 minutes.
+The spikes deck kept 3e-4, until the benches were timed by counts; every deck now runs at 1e-4 (section "Benches timed by counts"). At fast, in a run alone, it took 59.5 CPU-minutes: 60 spikes, count exact, 43 next-stage spikes, 28.7 fJ a spike from VDDN and 247 fJ from VDDL. With a 200 ns step limit it gave the same figures in 58.3 CPU-minutes. The spikes bench's limit was then 90 minutes.
 
-In the clean-clone run of 1ec5c35 the power deck at tt, still at reltol 3e-4, stopped at 0.308 ms with "timestep too small" on `spike_l`. It had run through at 3e-4 in the clean-clone run of 11d8c6f, before the bench input mirror's resistors were taken out again. It now runs at the project's 1e-4 too, with a 90-minute limit.
+In the clean-clone run of 1ec5c35 the power deck at tt, still at reltol 3e-4, stopped at 0.308 ms with "timestep too small" on `spike_l`. It had run through at 3e-4 in the clean-clone run of 11d8c6f, before the bench input mirror's resistors were taken out again. It has run at the project's 1e-4 since.
 
-In the clean-clone run of 72bfec1, with the windows of the next note, the crosstalk row was met at tt, slow and fast (0.33%, 0.06% and 0.65%) in 39.2, 21.3 and 65.5 minutes. The power row was met at tt (30.69 nW) in 29.6 minutes, and the spikes rows at fast (60 spikes, count exact, 43 next-stage spikes, 28.7 fJ) in 59.7 minutes. Neither deck meets the CPU budget, which stays open in `signoff/pending`.
+In the clean-clone run of 72bfec1, with the windows of the next note, the crosstalk row was met at tt, slow and fast (0.33%, 0.06% and 0.65%) in 39.2, 21.3 and 65.5 minutes. The power row was met at tt (30.69 nW) in 29.6 minutes, and the spikes rows at fast (60 spikes, count exact, 43 next-stage spikes, 28.7 fJ) in 59.7 minutes. Neither deck met the CPU budget; the section "Benches timed by counts" takes it up.
 
 ## Crosstalk windows at slow
 
 **Failure.** At tt the settled window of 20 periods began 1993 us after the step, 7 us short of the 2 ms settle. At slow the before window failed the settled check with halves 2.21% apart. At slow, dendrite A's load fires about every 1.4 ms, only once or twice in 20 neuron periods, so one half holds the charge of a load spike that the other lacks.
 
-**Fix.** The record at tt and fast now ends 2.4 ms after the step. Each window now reaches back to hold at least its last three whole load periods where the load fires often enough, and it stays after the settle: the before window after 2 ms, and the settled one 2 ms after the step. At 0.27 V the step therefore comes at 8 ms and the record ends at 16.5 ms. `tests/test_crosstalk.tcl` has a case with a load that fires every 300 us. Without the load's edges it fails the settled check, and with them it gives the right shift.
+**Fix.** The record at tt and fast then ended 2.4 ms after the step, until the benches were timed by counts (section "Benches timed by counts"). Each window reached back to hold at least its last three whole load periods where the load fires often enough, and it stayed after the settle: the before window after 2 ms, and the settled one 2 ms after the step. At 0.27 V the step therefore came at 8 ms and the record ended at 16.5 ms.
 
 ## Where the whole-neuron CPU goes (open)
 
