@@ -79,7 +79,25 @@ In the clean-clone run of 72bfec1, with the windows of the next note, the crosst
 
 **Fix.** The record at tt and fast then ended 2.4 ms after the step, until the benches were timed by counts (section "Benches timed by counts"). Each window reached back to hold at least its last three whole load periods where the load fires often enough, and it stayed after the settle: the before window after 2 ms, and the settled one 2 ms after the step. At 0.27 V the step therefore came at 8 ms and the record ended at 16.5 ms.
 
-## Where the whole-neuron CPU goes (open)
+## Benches timed by counts
+
+Every whole-neuron deck now halts a transient at each edge of the spike (`stop when`), counts, changes its sources (`alter`) and goes on (`resume`). The settle is a count of the neuron's own spikes, 24 in the spikes and crosstalk benches and 16 after the crosstalk code step and in the power bench, and each window closes at a spike after an even number of neuron periods, at least 12, once at least four load spikes lie inside, or at its cap. A run that waits 1 ms for a spike (0.5 ms in the block benches) or reaches the most periods of a window prints an error and quits. `tests/test_counted_timing.tcl` runs the spikes bench with its input at zero and expects it to fail at its cap of 1.1 ms. The failures met on the way follow.
+
+**An altered source steps over its new corners.** A `pwl` source changed by `alter` after a halt moved to its new value over one long step: ngspice sets its breakpoints from the corners of the source when the transient starts, not from the altered ones, so the next step jumped over the ramp and a level arrived late or not at all. Each counted step is therefore a DC source that the deck alters, a "request": the crosstalk code step goes through two bridges with a 10 ns edge, and the axon bench's input is a behavioural source that ramps over 10 us between levels and times written into DC sources.
+
+**A halt dropped after a DC sweep.** The soma deck takes its trip voltage from a DC sweep before its transient. A time halt set after the sweep read the sweep's last value as the present time and was dropped, so the counted transient ran without its halts. The deck now resets the circuit (`reset`) after the sweep. Its firing copies stop after seven spikes each.
+
+**A time reversal with the counter's clock in the analog deck.** With the clock, window and shift-out as sources of the analog deck, the spikes bench at tt and fast printed 7 and 10 lines "Error: time reversal" in Icarus Shim VPI (at tt, for example, 657.2 us to 657.063 us). The shim runs Icarus after the Newton iteration converges, before the truncation test; a clock edge cuts the step and drops the integration to first order, and a step that is then rejected lands more than one tick of the 10 ns precision before Icarus. Each clock edge also cost about 80 time points: the 46 us of shift-out took 15 700 points, against 47 000 for 36 spike periods. The clock, window and shift-out therefore moved into the co-simulated bench sequence `benches/spike_counter_bench.sv`, which the analog deck starts and stops by two DC requests (`clock_start`, `window_end`). The sequence writes its window's edges and the bits it took off `sdo` to a record file, and nothing drives back from the logic into the analog deck but `sdo`, which nothing in the deck loads. No time reversal has been printed since (runs named in `doc/bench_cpu.md`).
+
+**A counter window of two periods.** The first counted sequence closed the counter's window two spike periods after it opened, so the counter's count and the analog window covered different spikes. The counter's window now opens on a falling clock edge ten cycles after the settle and closes on the fourth falling edge after the spike that ends the analog window, so it spans the same settled window of 12 to 60 periods.
+
+**A window edge rounded by echo.** The deck hands the times of its window's halts to the post script through `echo`, which prints six significant digits, so a halt could read a little before the spike edge it was taken at and the window lost or gained a spike. The post script now takes a spike edge within a relative 1e-5 of a halt as that halt's spike (case `window_rounded_halt` of `tests/test_spikes.tcl`).
+
+**Half periods of the load at fast.** At fast the crosstalk window of 12 neuron periods held five load spikes with a half period left over at each end, and its halves read 5.8% apart. The crosstalk means and the settled check now take the whole load periods inside each window, split at a load spike (case `load_ripple` of `tests/test_crosstalk.tcl`): 0.14% between the windows' means and 0.61% between the settled window's halves in the working run.
+
+**Crosstalk at slow over its budget.** At slow the load fires about every 14 neuron periods, so the before window ran to 44 periods for four load spikes, and the bench took 15.6 CPU-minutes. Each crosstalk window now opens at the first spike after a load spike, so its first load period is whole, and `arm_most` caps the spikes to wait for it at 30.
+
+## Where the whole-neuron CPU goes
 
 **Failure.** The whole-neuron decks miss the plan's CPU budgets: in the clean-clone run of 72bfec1 the crosstalk deck took 65.5 minutes at fast and the spikes deck 59.7, against 20 minutes for any run, and CI took 68 minutes of wall time against 30.
 
@@ -98,6 +116,6 @@ In the clean-clone run of 72bfec1, with the windows of the next note, the crosst
 
 **Cause.** The whole neuron is about 530 compiled PSP devices, and the tolerance that keeps the runs from stopping sets about 500 time points a period. At fast a 4.8 ms record holds about 480 periods.
 
-**Fix.** None yet. The decks keep reltol 1e-4 (3e-4 for the spikes and axon_alone decks) and their CPU stands in `signoff/pending` with the figures of `doc/bench_cpu.md`. The recorded attempts at this budget are the trapezoidal and gear runs at reltol 1e-3 and the runs without the level shifter's pulsed helpers (section "Tolerances of the whole-neuron decks after the redesign"), the step limits and trtols of the note "A failed Newton step is not recovered", and the chgtol and reltol runs above.
+**Fix.** Not by tolerances: every deck runs at the project's reltol of 1e-4, and the CPU comes from counts. The records ran 5 to 10 times more periods than their rows need at tt and fast, so each whole-neuron settle is now a count of the neuron's own spikes and each window a count of its periods (section "Benches timed by counts"). `doc/bench_cpu.md` gives the CPU of every run of CI from the final clean-clone run. The attempts by tolerances before the counts were the trapezoidal and gear runs at reltol 1e-3 and the runs without the level shifter's pulsed helpers (section "Tolerances of the whole-neuron decks after the redesign"), the step limits and trtols of the note "A failed Newton step is not recovered", and the chgtol and reltol runs above.
 
-The clean-clone run of 2d3e4dd failed on three time-outs: the spikes deck at fast after 90 minutes and the soma deck at tt and fast after 20 minutes, while scratch runs shared the eight cores. The spikes deck at fast had used 58.5 CPU-minutes by then, and every other row of that run was met. The time-outs of the spikes, crosstalk and soma benches are now 120, 150 and 40 minutes.
+The clean-clone run of 2d3e4dd failed on three time-outs: the spikes deck at fast after 90 minutes and the soma deck at tt and fast after 20 minutes, while scratch runs shared the eight cores. The spikes deck at fast had used 58.5 CPU-minutes by then, and every other row of that run was met. The time-outs of the spikes, crosstalk and soma benches were then raised to 120, 150 and 40 minutes; since the counts they are those of `signoff/neuron.toml` again.
