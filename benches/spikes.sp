@@ -97,7 +97,19 @@ let spike_high = 0
 let load_high = 0
 let open = 0
 let close = 0
+let last = 0
+let period = 0
+let start_at = 0
 let limit = 100u + gap
+
+* The counter's window opens ten clock cycles after clock_start and closes four falling
+* edges after window_end. Each request waits so that its edge of the counter's window
+* falls about half a neuron period after a spike: a spike's toggle reaches the counter a
+* level-shifter delay and two clock cycles after it (about 5.6 us at slow), and the next
+* spike is a period away.
+let clock = 500n
+let lead = 10 * clock
+let close_lead = 4 * clock
 stop when v(xdut.spike) > $&half
 stop when time > $&limit
 tran 50n 100m 0 1u
@@ -114,14 +126,26 @@ while close eq 0
   if load_now gt load_high
     let loads = loads + 1
   end
+  if start_at gt 0
+    if now ge start_at
+      alter vclock_start dc = $&logic
+      let start_at = 0
+    end
+  end
   if spike_now gt spike_high
     let spikes = spikes + 1
     let limit = now + gap
+    let period = now - last
+    let last = now
     let periods = spikes - settle_spikes
     if periods eq 0
       let open = now
       let loads = 0
-      alter vclock_start dc = $&logic
+      let start_at = now + period / 2 - lead
+      if start_at le now
+        alter vclock_start dc = $&logic
+        let start_at = 0
+      end
     end
     if periods ge window_most
       echo "error: $&loads load spikes in $&periods periods after the settle, so the run stops at its cap"
@@ -150,18 +174,25 @@ while close eq 0
       stop when v(next_a) > $&half
     end
     stop when time > $&limit
+    if start_at gt 0
+      stop when time > $&start_at
+    end
     resume
   end
 end
 echo "spikes: settled after $&settle_spikes spikes at $&open s, then $&periods periods and $&loads load spikes to $&close s"
 
-* The counter's clock started with the window, whose count opens after ten lead cycles
-* (5 us, under one period at every corner). Close it at this spike, four cycles after the
-* request, and run on through the shift-out: 4 + 6 + 12 cycles and a margin.
-let clock = 500n
+* Ask the counter to close its window half a period after this spike, four falling clock
+* edges after the request, and run on through the shift-out: 4 + 6 + 12 cycles and a margin.
+let request_at = close + period / 2 - close_lead
+delete all
+if request_at gt close
+  stop when time > $&request_at
+  resume
+end
 alter vwindow_end dc = $&logic
 delete all
-let finish = now + 30 * clock
+let finish = time[length(time)-1] + 30 * clock
 stop when time > $&finish
 resume
 

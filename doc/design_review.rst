@@ -205,7 +205,7 @@ The whole-neuron benches first ran records of fixed length, sized for the slow c
    * - RC1
      - high
      - A run that ends on a spike count closes the counter's window at any clock phase and stops before the shift-out (3 + 12 clocks and a level-shifter delay of 4.6 us at slow), so ``count_error`` has no value. Where nothing fires, a counted run goes on to its time-out.
-     - Only the settle and the analog window are counted. The co-simulated bench sequence starts the 2 MHz clock when the settle ends, opens the counter's window on a falling edge ten cycles later, and closes it on the fourth falling edge after the spike that ends the analog window, so the counter's window is whole clock cycles over the same periods. The shift-out follows on clock edges, and the sequence records the window's edges and the bits it took off ``sdo``. Every counted phase has a cap that fails the run (no spike for 1 ms in the spikes and power benches or 0.5 ms in the others, and a most number of window periods). The quiet bench keeps its 2 ms.
+     - Only the settle and the analog window are counted. The co-simulated bench sequence runs the 2 MHz clock from the deck's first request, opens the counter's window on a falling edge ten cycles later, and closes it on the fourth falling edge after the second request. The deck times both requests from the period it measured, so each edge of the counter's window falls about half a period after a spike (the spike that ends the settle and the one that ends the analog window), and the counter's window is whole clock cycles over the same periods. The shift-out follows on clock edges, and the sequence records the window's edges and the bits it took off ``sdo``. Every counted phase has a cap that fails the run (no spike for 1 ms in the spikes and power benches or 0.5 ms in the others, and a most number of window periods). The quiet bench keeps its 2 ms.
      - spikes bench at every corner (``count_error``); ``tests/test_counted_timing.tcl``, which runs the spikes bench with no input and expects it to fail at its cap.
    * - RC2
      - high

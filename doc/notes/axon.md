@@ -137,6 +137,8 @@ With A at code 0, `test_o` collected 38.6 pA at fast in the mirror bench (leak_p
 ### Rest current of a silent axon at fast
 An operating point of the axon alone at fast with its input low and `vp` near VDDN drew 2.65 nA from VDDN, 1.3 nA of it in the clamp plate driver. While the axon is silent `vp` sits above the clamp level, so `above` was high and the lower device of the pull-down stack was on, which left the 0.6/0.25 um device on `g2c` with the whole supply across it. Both devices of the stack now take `g2c`, so the idle pair is off as a stack, and its drive during a clamp spike is unchanged. The operating point then drew 1.86 nA (0.52 nA in the driver). In working runs at fast (schematic) axon_alone printed `static_axon` 1.88 nA and `burst_pct` 85.75 (85.12 in the clean-clone run of 72bfec1), and the quiet bench printed a static VDDN current of 3.31 nA for the whole neuron, against the plan's 3 nA.
 
+The change also moved the burst figure at tt. The counted axon_alone bench printed `burst_pct` 57.57 on the circuits of commit c61dd42, just before the change, and 95.33 on those of 20dd08f, which differ by this change alone, against 57.49 in the clean-clone run of 72bfec1 with the bench of fixed length (working runs at tt, schematic). So the bench's counts did not move the figure; the clamp driver did. How the stronger idle-off stack changes the first clamp packets was not traced; the row (at least 50%) is met either way.
+
 ### Energy of the axon at tt
 The axon takes 3.2 fJ a spike from VDDN at tt against 1.5 fJ. The packet alone costs about 1 fJ (C_p vddn squared for the plate and C_p (vp + vddn) vddn through M3), so the spike drivers and the packet path must share about 0.5 fJ. Open.
 

@@ -91,6 +91,8 @@ Every whole-neuron deck now halts a transient at each edge of the spike (`stop w
 
 **A counter window of two periods.** The first counted sequence closed the counter's window two spike periods after it opened, so the counter's count and the analog window covered different spikes. The counter's window now opens on a falling clock edge ten cycles after the settle and closes on the fourth falling edge after the spike that ends the analog window, so it spans the same settled window of 12 to 60 periods.
 
+**A count one short at slow.** With those edges the spikes bench at slow read 23 counts for 24 spikes (working run on d32f327, schematic). At slow a spike reaches the counter a level-shifter delay of about 4.6 us and two clock cycles after it rises, and the window closed 2 us after the last spike, so that spike's toggle came after the window. The deck now times each request from the period it measured, so each edge of the counter's window falls about half a period after a spike: 45 us of lead at slow, none at fast. The count was then exact at tt, slow and fast (12, 24 and 12 spikes, working runs on the schematic).
+
 **A window edge rounded by echo.** The deck hands the times of its window's halts to the post script through `echo`, which prints six significant digits, so a halt could read a little before the spike edge it was taken at and the window lost or gained a spike. The post script now takes a spike edge within a relative 1e-5 of a halt as that halt's spike (case `window_rounded_halt` of `tests/test_spikes.tcl`).
 
 **Half periods of the load at fast.** At fast the crosstalk window of 12 neuron periods held five load spikes with a half period left over at each end, and its halves read 5.8% apart. The crosstalk means and the settled check now take the whole load periods inside each window, split at a load spike (case `load_ripple` of `tests/test_crosstalk.tcl`): 0.14% between the windows' means and 0.61% between the settled window's halves in the working run.
