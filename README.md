@@ -16,37 +16,37 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 ## Results
 
-The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads its 41 spikes exactly, dendrite A at code 7 fires the next-stage soma 15 times, and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (6 spikes, counted exactly, one next-stage spike, 8.4 fJ). At fast it fires at 100 kHz (60 spikes, counted exactly, 43 next-stage spikes, 28.7 fJ). Code 7 on dendrites B and C moves dendrite A's current by 0.33%, 0.06% and 0.65% at tt, slow and fast. The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 85% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
+The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads the 12 spikes of its window exactly, dendrite A at code 7 fires the next-stage soma 4 times in that window, and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (24 spikes, counted exactly, 4 next-stage spikes, 8.4 fJ). At fast it fires at 100 kHz (12 spikes, counted exactly, 8 next-stage spikes, 28.9 fJ). Code 7 on dendrites B and C moves dendrite A's current by 0.04%, 0.09% and 0.53% at tt, slow and fast. The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 95% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
 
 Each open item stands in `signoff/pending`:
 - **Threshold code order under mismatch.** The threshold_mismatch record runs one copy with its code stepped over ten mismatch samples at tt. It reads 0.6: four samples sink less at one code step, three of them from code 3 to code 4.
 - **The membrane at slow.** The membrane sits at VDDN for much of each period, because the sensing inverter is slow there and the spike lasts almost 40 us. The bench mirror therefore delivers 0.15 nA on average instead of 0.5 nA, and the rate at slow hardly depends on the input.
 - **VDDL energy.** A spike at fast takes 247 fJ from VDDL, against the plan's 100 fJ. Most of it is the level shifter's static current at fast. A candidate cell that returns its off currents through `spike_b` meets the shifter's rows on a scratch copy, and its whole-neuron runs are still to come (doc/notes/level_shifter.md).
-- **Budgets and CPU.** Several of the plan's block budgets, and its CPU budget, are missed.
+- **Budgets and CPU.** Several of the plan's block budgets are missed. CI takes about 216 CPU-minutes against the plan's 150, and the spikes, crosstalk and power runs are over their own limits (doc/bench_cpu.md).
 - **Crossings.** `make crossings` ran all 74 cases once. 69 pass, three stop with "timestep too small", and two are voided by the settled check of dendrite A at slow supply (doc/crossings.md).
 
-The whole-neuron decks stopped with "timestep too small" wherever a long step met a spike onset, because ngspice does not recover a failed Newton step of the kit's compiled devices (doc/notes/integration.md). The crosstalk and power decks therefore run at reltol 1e-4.
+The whole-neuron decks stopped with "timestep too small" wherever a long step met a spike onset, because ngspice does not recover a failed Newton step of the kit's compiled devices (doc/notes/integration.md). Every deck therefore runs at the project's reltol of 1e-4. The whole-neuron benches are timed by counts of the neuron's own spikes, not by records fixed for the slow corner: each settles for 24 spikes (16 in the power bench and after the crosstalk code step) and then takes a window of whole periods that holds at least three whole periods of dendrite A's load (in the spikes bench 12 periods at tt and fast and 24 at slow). Every counted phase has a cap, and a run that reaches it fails.
 
 <!-- results: written by doc/results.tcl -->
-Figures from the run of .ci/run in a clean clone of commit 72bfec1 on 2026-12-23. A figure is what the bench printed in its nominal run at that corner, read from its logs. A row with mismatch samples shows signoff's own statistic over them, and at its other corners the bench's figure under its own name. "void" marks a run that signoff voided (for example for an ngspice error, a failed measure that other figures rest on, or a failed post script), whatever it printed. "no value" means the run printed no number for the figure, and "not run" means the bench has no run at that corner. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
+Figures from the run of .ci/run in a clean clone of commit 4958b71 on 2026-12-24, on two cores. A figure is what the bench printed in its nominal run at that corner, read from its logs. A row with mismatch samples shows signoff's own statistic over them, and at its other corners the bench's figure under its own name. "void" marks a run that signoff voided (for example for an ngspice error, a failed measure that other figures rest on, or a failed post script), whatever it printed. "no value" means the run printed no number for the figure, and "not run" means the bench has no run at that corner. Rows that hold at fewer corners show the other corners' figures as records. "schematic" means the leaves were simulated as written in cells/, with their estimated wire loads, and "configured" means a command bench (Icarus or the OpenROAD flow).
 
 | Row | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| fires | at least 1 | 41 | 6 | 60 | schematic |
+| fires | at least 1 | 12 | 24 | 12 | schematic |
 | count | at most 1 | 0 | 0 | 0 | schematic |
-| energy | at most 40 fJ | 10.32 | 8.355 | 28.73 | schematic |
-| energy_typical | at most 15 fJ (stretch) | 10.32 | 8.355 | 28.73 | schematic |
-| function_typical | at least 1 | 15 | 1 | 43 | schematic |
-| function | at least 1 | 15 | 1 | 43 | schematic |
+| energy | at most 40 fJ | 10.3 | 8.391 | 28.87 | schematic |
+| energy_typical | at most 15 fJ (stretch) | 10.3 | 8.391 | 28.87 | schematic |
+| function_typical | at least 1 | 4 | 4 | 8 | schematic |
+| function | at least 1 | 4 | 4 | 8 | schematic |
 | quiet | at most 0 | 0 | 0 | 0 | schematic |
-| startup | at most 10 % | 6.771e-7 | 3.077e-8 | 8.886e-5 | schematic |
+| startup | at most 10 % | 6.771e-7 | 3.073e-8 | 8.886e-5 | schematic |
 | threshold_monotonic | at least 1 | 1 | 1 | 1 | schematic |
 | threshold_ratio | at least 3 | 7.94 | 7.951 | 7.379 | schematic |
-| weight_sigma | at most 0.04 | 0.0281 (sigma/mean of 50 samples) | 0.4979 (code4_na) | 0.5256 (code4_na) | schematic |
-| weight_inl | at most 0.5 LSB | 0.008643 | 0.007883 | 0.00927 | schematic |
-| leakage_fast | at most 2 % (stretch) | 0.34 | 0.005154 | 19.14 | schematic |
-| crosstalk | at most 5 % | 0.3303 | 0.06093 | 0.6531 | schematic |
-| power | at most 40 nW | 30.69 | not run | not run | schematic |
+| weight_sigma | at most 0.04 | 0.02807 (sigma/mean of 50 samples) | 0.4979 (code4_na) | 0.527 (code4_na) | schematic |
+| weight_inl | at most 0.5 LSB | 0.008683 | 0.007814 | 0.009228 | schematic |
+| leakage_fast | at most 2 % (stretch) | 0.4458 | 0.03177 | 19.84 | schematic |
+| crosstalk | at most 5 % | 0.0421 | 0.09419 | 0.5279 | schematic |
+| power | at most 40 nW | 30.67 | not run | not run | schematic |
 | model | at most 10 % | not run | not run | not run |  |
 | logic_failures | at most 0 | 0 | not run | not run | configured |
 | logic_checks | at least 1 | 285 | not run | not run | configured |
@@ -59,18 +59,18 @@ Figures from the run of .ci/run in a clean clone of commit 72bfec1 on 2026-12-23
 | flow_hold_fast | at least 0 ns | 0.1239 | not run | not run | configured |
 | slow_ramp | at least 1 | 33 | 5 | 49 | schematic |
 | slow_ramp_long | at least 1 | 33 | 5 | 49 | schematic |
-| reset_depth | at most 33.3 % | -17.68 | -0.7894 | -8.409 | schematic |
-| spike_end_sink | at least 2 nA | 49.81 | 7.571 | 41.31 | schematic |
-| edge_free_sink | at least 2 nA | 11200.0 | 8295 | 12280.0 | schematic |
-| bootstrap_bleed | at most 20 pA | 119.2 | 1.807 | 6005 | schematic |
+| reset_depth | at most 33.3 % | -17.65 | -0.8476 | -8.417 | schematic |
+| spike_end_sink | at least 2 nA | 49.81 | 7.546 | 41.31 | schematic |
+| edge_free_sink | at least 2 nA | not run | 8295 | not run | schematic |
+| bootstrap_bleed | at most 20 pA | not run | 1.808 | not run | schematic |
 | rate_slow | at least 8 kHz | 66.66 | 10.19 | 100.4 | schematic |
 | rate_fast | at most 250 kHz | 66.66 | 10.19 | 100.4 | schematic |
 | rate_fast_high_input | at most 450 kHz | 108.7 | 10.95 | 176.4 | schematic |
 | threshold_ratio_plan | at least 4 | 7.94 | 7.951 | 7.379 | schematic |
 | threshold_mismatch | at least 1 (stretch) | 0.6 (mean of 10 samples) | not run | not run | schematic |
 | threshold_fast | at most 250 pA | 39.06 | 7.29 | 92.95 | schematic |
-| burst | at least 50 | 57.49 | 75.35 | 85.12 | schematic |
-| level_shifter_edge | at most 2.5 ns | 0.2704 | 0.4237 | 0.2132 | schematic |
+| burst | at least 50 | 95.35 | 57.24 | 87.05 | schematic |
+| level_shifter_edge | at most 2.5 ns | 0.2703 | 0.423 | 0.2132 | schematic |
 <!-- end of results -->
 
 ## Design
@@ -89,8 +89,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the counter and runs the whole neuron at typical (the spikes bench), printing the rate, the counter's error, the energy a spike and the next-stage soma's spikes. |
-| `make test` | Builds everything from source, runs the known-answer tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. |
+| `make sim` | Builds the counter and runs the whole neuron at typical (the spikes bench), printing the rate, the counter's error, the energy a spike and the next-stage soma's spikes. It takes about 20 minutes. |
+| `make test` | Builds everything from source, runs the known-answer tests of the project's measurements, then `signoff run` on every configuration in `signoff/`, and prints the pending list. It took 125 minutes on two cores (doc/bench_cpu.md). |
 | `make crossings` | Runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.md`. |
 
 ## Ports

@@ -120,4 +120,6 @@ Every whole-neuron deck now halts a transient at each edge of the spike (`stop w
 
 **Fix.** Not by tolerances: every deck runs at the project's reltol of 1e-4, and the CPU comes from counts. The records ran 5 to 10 times more periods than their rows need at tt and fast, so each whole-neuron settle is now a count of the neuron's own spikes and each window a count of its periods (section "Benches timed by counts"). `doc/bench_cpu.md` gives the CPU of every run of CI from the final clean-clone run. The attempts by tolerances before the counts were the trapezoidal and gear runs at reltol 1e-3 and the runs without the level shifter's pulsed helpers (section "Tolerances of the whole-neuron decks after the redesign"), the step limits and trtols of the note "A failed Newton step is not recovered", and the chgtol and reltol runs above.
 
+**Still open on this machine.** The counts cut the spikes deck from 45.9 to 16.6 CPU-minutes at tt and the crosstalk deck from 51.8 to 19.8, but the whole of CI still took 216 CPU-minutes in a clean-clone run of d32f327 on five cores (`doc/bench_cpu.md` has the final run). The machine of these runs is slower than the one of the earlier figures: the counted axon_alone bench at tt took 236 CPU-seconds on the earlier one and 359 on this one, with the same deck and circuits, and a 0.3 ms slice of the spikes deck at tt spent 4.8 ms a Newton iteration here against about 2.7 ms for the scratch deck above. The slice (working run, schematic, 66 443 iterations, 16 848 accepted and 6 061 rejected time points in 352 s) spent 91% of its time loading the matrix, which is where the compiled devices are evaluated. KLU took 318 s for the same slice with the same iteration count, and halting the slice at each of its 24 spike edges and resuming it changed neither the time points nor the iterations. The three recorded attempts by counts are the counted settles and windows, benches that hold only what their rows need (the crosstalk deck without the counter and the level shifter, the soma's copies at rest in a bench of their own), and the counter's clock inside the co-simulation. The `cpu` row of `signoff/pending` carries the figures.
+
 The clean-clone run of 2d3e4dd failed on three time-outs: the spikes deck at fast after 90 minutes and the soma deck at tt and fast after 20 minutes, while scratch runs shared the eight cores. The spikes deck at fast had used 58.5 CPU-minutes by then, and every other row of that run was met. The time-outs of the spikes, crosstalk and soma benches were then raised to 120, 150 and 40 minutes; since the counts they are those of `signoff/neuron.toml` again.

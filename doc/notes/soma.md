@@ -215,3 +215,11 @@ A candidate bank of seven single MN_K units, built and run on a scratch copy of 
 | soma bench sink_peak_na | | 7.65 | 40.8 | 7.57, 41.3 |
 
 Two costs keep it out of `cells/threshold_bank.spice` for now. The soma bench's DC sweep at slow falls back to a slower method at more points, and the bench took 21.3 CPU-minutes at slow against 6.0 and 31.7 at fast against 21.6, over its time-out. At fast the gate current of the fifteen on drain switches (six in the binary bank) adds about 90 pA into `mem` at code 7, which lowers the high thresholds by about 7%. A first attempt that lifted only the tops of the off units left their bottoms floating, and the code-line edges pumped them to 0.43 V.
+
+### First cuts of the grown reference and of the separated spike (not yet in the cells)
+
+Two first cuts were built on scratch copies of commit 4958b71 and run on the schematic at the project's options. Neither is in `cells/`.
+
+**Grown base unit and replica.** The base unit and the replica each became four parallel strings of four MN_K units in series (64 devices of 0.15/0.13 um each), and C_K grew to 7 by 7 um (about 75 fF). Over ten fixed-seed samples at tt the sigma/mean of the code-0 sink fell from 0.573 (7.1 to 90.7 pA) to 0.129 (41.5 to 60.7 pA), and the codes stayed out of order in four samples (0.6). With C_K at 6.3 by 6.3 um (about 60 fF) `vk` rose by only 0.63 of VDDN at slow and the sink at the trip was 2.14 nA, because the lifted gates present about 35 fF, more than their area at rest suggests. With 75 fF the threshold rows held (ratio 8.01, 7.93 and 7.34 at slow, tt and fast, i_tr(0) of 7.26, 39.3 and 93.4 pA), the sink at slow was 3.22 nA, and the spikes bench read 11.67 fJ at tt and 32.95 fJ at fast. The cost decides against it as it stands: the rate fell by 14 to 24% at every corner (8.81 kHz at slow), the soma bench took 3.6 to 6.5 times its CPU, the spikes deck 2624 CPU-seconds at tt against 1014, the threshold bench at fast ran past its 10-minute time-out, and the DC sweep of the soma_rest bench at slow did not finish within 30 minutes. The 256 added devices of the neuron and its three loads nearly double every whole-neuron run.
+
+**Spike separated from the reset.** The bootstrap driver `k` was driven from `sense` beside `out`, the kick capacitor moved to `k`, the sensing NMOS became two 0.15/0.3 um in series and its PMOS 0.3/0.3 um, and the axon latched its spike on the rising edge of `out` and ended it when `spike_l` had risen and the plate was most of the way down. At slow the input share rose from 0.29 to 0.71 and the rate gain from 1.07 to 1.21, against the planned 0.8 and 1.3, and at tt and fast both were met (1.00 and 1.67 at tt). At slow every PMOS edge still takes 5 to 10 us, so `out` rises about 6 us after `mem` reaches VDDN. The cut also broke the threshold bench at fast ("timestep too small" on `reset`), the level shifter bench at slow (`spike_b` fell 16 us after `spike` rose) and the axon_alone bench at slow (halves of dendrite A 94% apart), and it raised the axon's rest current at fast from 1.88 to 2.95 nA.
