@@ -2,7 +2,7 @@
 
 Every run is one ngspice thread at the project's options `reltol=1e-4 method=gear abstol=1e-15 chgtol=1e-17`, every deck the same, and the whole-neuron benches are timed by counts of the neuron's own spikes (`doc/notes/integration.md`, "Benches timed by counts"). The plan's budget is at most 15 CPU-minutes a run (30 for the power bench), 150 CPU-minutes for all runs of CI together, and 100 minutes of wall time for the whole of CI on two cores.
 
-The table is from the run of `.ci/run` in a clean clone of commit 4958b71 on 2026-12-24, on two cores (`taskset -c 0,1 .ci/run`, CI=true, an empty HOME, schematic). It exited 0 with SIGNOFF OPEN (35 of 36 items, the model not built) and took 125.5 minutes of wall time, 7529 s for the whole of `.ci/run`. Two scratch runs of other work shared the other six cores for most of it. `.ci/run` read each process's CPU from /proc every second and wrote the table below.
+The table is from the run of `.ci/run` in a clean clone of commit 4958b71 on 2026-12-24, on two cores (`taskset -c 0,1 .ci/run`, CI=true, an empty HOME, schematic). It exited 0 with SIGNOFF OPEN (35 of 36 items, the model not built) and took 125.5 minutes of wall time, 7529 s for the whole of `.ci/run`. Working runs of other changes shared the other six cores for most of it. `.ci/run` read each process's CPU from /proc every second and wrote the table below.
 
 The budget is missed. All runs took 243.5 CPU-minutes, and the spikes, crosstalk and power runs are each over their own limit. The counts cut the spikes deck from 45.9 to 16.1 CPU-minutes at tt and the crosstalk deck from 51.8 to 23.2 against the clean-clone run of 2d3e4dd, and the spikes deck at fast from over 58.5 to 17.1. The machine of this run evaluates the compiled devices about 1.5 times slower than the one of the earlier figures (the same axon_alone deck took 236 and 359 CPU-seconds at tt). The crosstalk deck took 19.8, 21.5 and 19.8 CPU-minutes at tt, slow and fast, and the whole of CI 215.9, in a clean-clone run of d32f327 on five cores of the same machine an hour earlier, with the same crosstalk deck and circuits, so the shared cores cost up to a third more in this run. The `cpu` row of `signoff/pending` keeps the figures.
 
