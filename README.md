@@ -22,7 +22,7 @@ Each open item stands in `signoff/pending`:
 - **Threshold code order under mismatch.** The threshold_mismatch record runs one copy with its code stepped over ten mismatch samples at tt. It reads 0.6: four samples sink less at one code step, three of them from code 3 to code 4.
 - **The membrane at slow.** The membrane sits at VDDN for much of each period, because the sensing inverter is slow there and the spike lasts almost 40 us. The bench mirror therefore delivers 0.15 nA on average instead of 0.5 nA, and the rate at slow hardly depends on the input.
 - **VDDL energy.** A spike at fast takes 247 fJ from VDDL, against the plan's 100 fJ. Most of it is the level shifter's static current at fast. A candidate cell that returns its off currents through `spike_b` meets the shifter's rows on a scratch copy, and its whole-neuron runs are still to come (doc/notes/level_shifter.md).
-- **Budgets and CPU.** Several of the plan's block budgets are missed. CI takes about 216 CPU-minutes against the plan's 150, and the spikes, crosstalk and power runs are over their own limits (doc/bench_cpu.md).
+- **Budgets and CPU.** Several of the plan's block budgets are missed. CI took 243.5 CPU-minutes and 125.5 minutes on two cores in the run named under the table, against the plan's 150 CPU-minutes and 100 minutes, and the spikes, crosstalk and power runs are over their own limits (doc/bench_cpu.md).
 - **Crossings.** `make crossings` ran all 74 cases once. 69 pass, three stop with "timestep too small", and two are voided by the settled check of dendrite A at slow supply (doc/crossings.md).
 
 The whole-neuron decks stopped with "timestep too small" wherever a long step met a spike onset, because ngspice does not recover a failed Newton step of the kit's compiled devices (doc/notes/integration.md). Every deck therefore runs at the project's reltol of 1e-4. The whole-neuron benches are timed by counts of the neuron's own spikes, not by records fixed for the slow corner: each settles for 24 spikes (16 in the power bench and after the crosstalk code step) and then takes a window of whole periods that holds at least three whole periods of dendrite A's load (in the spikes bench 12 periods at tt and fast and 24 at slow). Every counted phase has a cap, and a run that reaches it fails.
