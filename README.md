@@ -16,7 +16,7 @@ The neuron runs from VDDN (0.27 to 0.33 V, every device in weak inversion) and t
 
 ## Results
 
-The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads the 12 spikes of its window exactly, dendrite A at code 7 fires the next-stage soma 4 times in that window, and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (24 spikes, counted exactly, 4 next-stage spikes, 8.4 fJ). At fast it fires at 100 kHz (12 spikes, counted exactly, 8 next-stage spikes, 28.9 fJ). Code 7 on dendrites B and C moves dendrite A's current by 0.04%, 0.09% and 0.53% at tt, slow and fast. The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 95% of ten steady packets, and the neuron and the idle routed counter draw 30.7 nW at tt.
+The redesigned neuron works at all three corners on the schematic in the clean-clone run named under the table. At tt and 0.5 nA it fires at 68 kHz, the counter reads the 12 spikes of its window exactly, dendrite A at code 7 fires the next-stage soma 4 times in that window, and a spike costs 10.3 fJ from VDDN and 47 fJ from VDDL. At slow it fires at 10 kHz (24 spikes, counted exactly, 4 next-stage spikes, 8.4 fJ). At fast it fires at 100 kHz (12 spikes, counted exactly, 8 next-stage spikes, 28.9 fJ). Code 7 on dendrites B and C moves dendrite A's current by 0.04%, 0.09% and 0.53% at tt, slow and fast. The threshold rises monotonically with code at every corner (ratio 7.4 to 8.0, i_tr(0) of 39, 7.3 and 93 pA at tt, slow and fast), the weight sigma is 2.8% over 50 samples, the weight INL stays below 0.01 LSB, a ten-spike burst after 40 ms of silence delivers 57 to 95% of ten steady packets, and the neuron and the routed counter draw 30.7 nW at tt with the counter idle, that is with `clk` stopped and `win` and `shift` low.
 
 Each open item stands in `signoff/pending`:
 - **Threshold code order under mismatch.** The threshold_mismatch record runs one copy with its code stepped over ten mismatch samples at tt. It reads 0.6: four samples sink less at one code step, three of them from code 3 to code 4.
@@ -97,7 +97,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45 w
 
 | Port | Supply | Function |
 |---|---|---|
-| `in` | VDDN | membrane, input current from the pixel cluster |
+| `in` | VDDN | membrane, input current from the pixel cluster. The rate and energy figures above hold with only the drain of the benches' input mirror (a 0.3/3 um PMOS) on `in`. Capacitance added there lowers the rate and raises the energy a spike, most at fast. |
 | `ibias` | VDDN | 40 pA threshold reference, sourced into the pin and carried by the replica of MN_K; the axon also takes its voltage for the clamp of `vp` |
 | `reset` | VDDL | high holds the membrane at vss and lifts `vk`; hold it high until VDDN is up and for at least 50 us after, then release it |
 | `thr0` to `thr2` | VDDL | threshold code, bit i weighs 2^i |

@@ -8,7 +8,7 @@ The 12-bit count clears when the synchronised window opens, counts while it is h
 
 | Port | Direction | Function |
 |---|---|---|
-| clk | in | bench clock, 2 MHz |
+| clk | in | bench clock, 2 MHz, which runs only during production test. Stop it outside a measurement, because the neuron's 40 nW power limit holds with the clock stopped. |
 | rst_n | in | asynchronous reset, active low |
 | spike | in | level-shifted spike line (`spike_l`) |
 | win | in | counting window, high while counting |
